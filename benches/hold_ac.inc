@@ -1,0 +1,63 @@
+* Hawtrak hold-phase AC circuit and its transient reference
+.include spice/hawtrak.spice
+.include benches/clocks.inc
+.include benches/load.inc
+.param fclk=20e6
+.param tclk=0
+.param nwarm=6
+.param cmcic=0.5
+.param tp_dc=1.0 tn_dc=1.0 out_dm=0 cmc_shift=0 boost=1.5 dclaw=0
+.param va_p=0 va_n=0 ia_p=0 ia_n=0
+
+* transient reference: the macro itself, zero input, for the hold-phase levels;
+* dclaw stays 0 through the transient so the DC paths below hold fixed levels
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm}
+RIP vcm inp 500
+RIN vcm inn 500
+.ic v(xdut.cmc)={cmcic} v(outp)={vcm} v(outn)={vcm}
+
+* hold-phase loop, built from the leaf blocks with every switch in its hold state
+XB_BIAS vbn vbp vbcn vbcp vbcm vbt vtp vdd 0 hawtrak_bias
+XB_TRIM 0 0 0 0 vdd vcm vbt trp trn vdd 0 hawtrak_trimdac
+XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 vdd 0 hawtrak_ota
+XB_CMFB yp yn vcm vbcm cmc 0 vdd vdd 0 vdd 0 hawtrak_cmfb
+XB_SAMP vcm vcm bp bn tp tn 0 vdd vdd 0 hawtrak_sampler
+
+* flip switches: the bootstrap's main device with its held gate drive
+XFLP yp gfp bp yp sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFLN yn gfn bn yn sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+EGFP gfp yp vol='boost'
+EGFN gfn yn vol='boost'
+XCBP yp vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCBN yn vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* DC paths to the transient levels, open above 1 kHz and noiseless
+LTP tp tpdc 1G
+LTN tn tndc 1G
+LCMC cmc cmcdc 1G
+* The top plates keep their hold-phase charge, so at DC their difference follows
+* the bottom plates' difference; this closes the differential loop at DC, and the
+* common mode stays at the transient level.
+ETPDC tpdc 0 vol='tp_dc + dclaw*(v(bp) - v(bn) - out_dm)/2'
+ETNDC tndc 0 vol='tn_dc - dclaw*(v(bp) - v(bn) - out_dm)/2'
+* CMC follows the switched-capacitor law at DC: its charge fixes CMC - VBCM
+* against the output common mode less VCM, with the offset the transient shows
+ECMCDC cmcdc 0 vol='v(vbcm) + dclaw*((v(yp) + v(yn))/2 - v(vcm)) + cmc_shift'
+
+* trim reference loop on its own: VCM to RT is its closed-loop response
+XR_TRIM 0 0 0 0 vdd vcmr vbt trpr trpr vdd 0 hawtrak_trimdac
+VCMR vcmr 0 DC {vcm} AC 1
+VTRPR trpr 0 0.5
+
+* loop-break probes between each OTA output and its load (double injection)
+VMXP ox_p jp 0
+VMXN ox_n jn 0
+VINJP jp yp 0 AC {va_p}
+VINJN jn yn 0 AC {va_n}
+IINJP 0 jp AC {ia_p}
+IINJN 0 jn AC {ia_n}
+
+.csparam twarm={nwarm*per}
+.csparam per={per}
+.tran 20p {nwarm*per}

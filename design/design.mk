@@ -1,0 +1,15 @@
+# Device tables and first-cut sizes
+
+DESIGN_OUT := build/design
+DESIGN_TABLES := $(DESIGN_OUT)/saturation.csv $(DESIGN_OUT)/triode.csv $(DESIGN_OUT)/delay.csv $(DESIGN_OUT)/passives.csv
+
+.PHONY: tables sizes
+
+tables: $(DESIGN_TABLES)
+
+$(DESIGN_TABLES) &: design/tables.py
+	python3 design/tables.py --out $(DESIGN_OUT) --jobs 2
+
+# Always rerun, so a failed sizing check can never pass on a stale sizes.json.
+sizes: $(DESIGN_TABLES)
+	python3 design/size.py --tables $(DESIGN_OUT) --out $(DESIGN_OUT)/sizes.json

@@ -1,0 +1,53 @@
+* Hawtrak fully differential OTA
+.subckt hawtrak_ota VIP VIN OUTP OUTN CMC TRP TRN VBN VBP VBCN VBCP VBCM Q1 VDD VSS
+
+* input pair, W*L = 60 um^2 for offset, lvt for tail headroom at VTP
+XM1A TRP VIP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XM1B TRN VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+
+* input cascodes; trim currents enter at their sources
+XM3A X1A VBCN TRP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM3B X1B VBCN TRN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* pfet cascoded loads, 6x the bias branch
+XM5A X1A VBCP PA VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+XM5B X1B VBCP PB VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+XM7A PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
+XM7B PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
+
+* tail: fixed half from VBN, other half sensed from X1 (stage 1 common mode)
+* The sensing halves are replicas of the stage 2 nfets, so they also hold
+* X1 at the gate level that gives stage 2 its current.
+XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=7.0 as=7.0 pd=48.6 ps=48.6
+XM2A TAIL X1A VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.09 as=2.09 pd=15.0 ps=15.0
+XM2B TAIL X1B VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.09 as=2.09 pd=15.0 ps=15.0
+
+* stage 2, nfet common source
+XM9A OUTP X1A VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XM9B OUTN X1B VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.6 ps=60.6
+
+* stage 2 loads: fixed half on VBCM, other half on the CMFB output;
+* long and narrow to keep their gm, and so their noise, low
+XM11A OUTP VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XM11B OUTN VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XM13A OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XM13B OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+
+* stage 1 reset in track
+* The OTA is open loop in track with its inputs both at VTP, so stage 1 would
+* rail on its own offset and stage 2 would overpower the output reset switch.
+XMXR X1A Q1 X1B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Miller compensation with nulling resistors
+XRZA X1A ZA sky130_fd_pr__res_generic_po w=1 l=12
+XRZB X1B ZB sky130_fd_pr__res_generic_po w=1 l=12
+XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+
+* wire loads (estimate)
+CWX1A X1A VSS 10f
+CWX1B X1B VSS 10f
+CWOP OUTP VSS 25f
+CWON OUTN VSS 25f
+CWTL TAIL VSS 10f
+.ends hawtrak_ota

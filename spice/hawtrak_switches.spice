@@ -1,0 +1,49 @@
+* Hawtrak clock buffers and mid-rail switches
+.include hawtrak_bootstrap.spice
+
+.subckt hawtrak_clkinv A Y VDD VSS wn=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={4*wn+0.58} ps={4*wn+0.58}
+.ends hawtrak_clkinv
+
+.subckt hawtrak_switches P1 P1E P2 CK CKB Q1 Q1B Q2 Q2B BOTP BOTN TOPP TOPN OUTP OUTN VTP VDD VSS
+
+* P1 to the input bootstraps
+XI1 P1 P1D VDD VSS hawtrak_clkinv wn=1
+XI2 P1D CK VDD VSS hawtrak_clkinv wn=2
+XI3 CK CKB VDD VSS hawtrak_clkinv wn=2
+
+* P1 to the CMFB refresh and the output reset
+XI4 P1 P1F VDD VSS hawtrak_clkinv wn=1
+XI5 P1F Q1 VDD VSS hawtrak_clkinv wn=2
+XI6 Q1 Q1B VDD VSS hawtrak_clkinv wn=1
+
+* P1E to the top-plate switches; its edge is the sampling instant
+XI7 P1E P1ED VDD VSS hawtrak_clkinv wn=1
+XI8 P1ED E VDD VSS hawtrak_clkinv wn=3
+
+* P2 to the flip bootstraps and the CMFB
+XI9 P2 P2D VDD VSS hawtrak_clkinv wn=1
+XI10 P2D Q2 VDD VSS hawtrak_clkinv wn=2
+XI11 Q2 Q2B VDD VSS hawtrak_clkinv wn=2
+
+* top plates to VTP, lvt in a p-well tied to VTP
+XMTP TOPP E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTN TOPN E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDTW VTP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12 perim=40e-6
+XDTD VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=100e-12 perim=44e-6
+
+* flip switches, bootstrapped from the output side (no plain device passes 1.15 V at ss_cold)
+XFLIPP OUTP BOTP Q2 Q2B VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=10.0
+XFLIPN OUTN BOTN Q2 Q2B VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=10.0
+
+* output reset in track
+XMRN OUTP Q1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads (estimate)
+CWCK CK VSS 20f
+CWCKB CKB VSS 20f
+CWE E VSS 15f
+CWQ2 Q2 VSS 15f
+CWQ2B Q2B VSS 15f
+.ends hawtrak_switches

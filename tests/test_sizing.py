@@ -1,0 +1,346 @@
+# Sizing script and netlist agreement
+
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "design"))
+
+import size  # noqa: E402
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+LENGTH_PARAMETERS = {"w", "l"}
+
+
+# Read netlists
+
+def spice_value(text, parameter, constants):
+    text = text.strip()
+    if text[:1] in "{'" and text[-1:] in "}'":
+        name = text[1:-1].strip().lower()
+        if name not in constants:
+            raise ValueError(f"{parameter}={text} is an expression this check cannot evaluate")
+        text = constants[name]
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"{parameter}={text} is not a number")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    if suffix and parameter in LENGTH_PARAMETERS:
+        raise ValueError(f"{parameter}={text} carries a unit, but the kit already scales w and l to um")
+    if suffix:
+        value *= SUFFIXES[suffix]
+    if not math.isfinite(value):
+        raise ValueError(f"{parameter}={text} is not finite")
+    return value
+
+
+def read_instances(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+
+    # join "name = value" into one token
+    lines = [re.sub(r"\s*=\s*", "=", line) for line in lines]
+    # .param values and subcircuit defaults resolve {name}
+    constants = {}
+    for line in lines:
+        if line.lower().startswith((".param", ".subckt")):
+            for token in line.split()[1:]:
+                if "=" in token:
+                    name, value = token.split("=", 1)
+                    constants[name.lower()] = value
+    instances = {}
+    for line in lines:
+        if not line[:1].lower() == "x":
+            continue
+        tokens = line.split()
+        name = tokens[0].lower()
+        if name in instances:
+            raise ValueError(f"{path}: instance {tokens[0]} appears twice")
+        positional = [token for token in tokens[1:] if "=" not in token]
+        parameters = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+        instances[name] = {"model": positional[-1].lower() if positional else "", "parameters": parameters}
+    return instances, constants
+
+
+def netlist_mismatches(path, expected):
+    """Problems between one netlist file and its expected entries {instance: {parameter: (value, model)}}."""
+    if not Path(path).exists():
+        return [f"netlist {path} does not exist"]
+    instances, constants = read_instances(path)
+    problems = []
+    for instance, parameters in sorted(expected.items()):
+        found = instances.get(instance.lower())
+        if found is None:
+            problems.append(f"{path}: instance {instance} is missing")
+            continue
+        for parameter, (value, model) in sorted(parameters.items()):
+            if found["model"] != model.lower():
+                problems.append(f"{path}:{instance}: model {found['model']}, expected {model}")
+                break
+            if parameter not in found["parameters"]:
+                if parameter == "nf" and value == 1:
+                    continue
+                problems.append(f"{path}:{instance}: no parameter {parameter} (expected {value:g})")
+                continue
+            try:
+                actual = spice_value(found["parameters"][parameter], parameter, constants)
+                if parameter == "w" and "m" in found["parameters"]:
+                    actual *= spice_value(found["parameters"]["m"], "m", constants)
+            except ValueError as error:
+                problems.append(f"{path}:{instance}: {error}")
+                continue
+            if abs(actual - value) > 0.01 * abs(value):
+                problems.append(f"{path}:{instance}:{parameter} = {actual:g}, sizing gives {value:g}")
+    return problems
+
+
+# Run sizing
+
+@pytest.fixture(scope="module")
+def sizing(tmp_path_factory):
+    print("\nbuilding device tables (make tables)", flush=True)
+    made = subprocess.run(["make", "-f", "design/design.mk", "tables"], cwd=ROOT)
+    if made.returncode != 0:
+        pytest.fail(f"make tables failed with exit {made.returncode}")
+    out = tmp_path_factory.mktemp("sizes") / "sizes.json"
+    print("running design/size.py", flush=True)
+    result = subprocess.run([sys.executable, "design/size.py", "--tables", "build/design", "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-3000:], flush=True)
+    if result.returncode not in (0, 1) or not out.exists():
+        pytest.fail(f"size.py could not run (exit {result.returncode}): {result.stderr.strip()}")
+    return result.returncode, json.loads(out.read_text())
+
+
+def test_design_checks_pass(sizing):
+    returncode, data = sizing
+    failed = [f"{check['name']} = {check['value']:.4g} {check['unit']} (limit {check['limit']})"
+              for check in data["checks"] if not check["pass"]]
+    assert not failed, "sizing checks failed: " + "; ".join(failed)
+    assert returncode == 0
+
+
+def test_every_placement_has_a_value(sizing):
+    _, data = sizing
+    for key, path, instances, parameter, _ in size.PLACEMENT:
+        for instance in instances:
+            entry = data["netlist"].get(f"{path}:{instance}:{parameter}")
+            assert entry is not None, f"sizes.json has no {path}:{instance}:{parameter}"
+            assert math.isfinite(float(entry["value"])) and entry["value"] > 0
+
+
+@pytest.mark.parametrize("netlist", sorted({path for _, path, _, _, _ in size.PLACEMENT}))
+def test_netlist_carries_sizes(sizing, netlist):
+    _, data = sizing
+    expected = {}
+    for target, entry in data["netlist"].items():
+        path, instance, parameter = target.split(":")
+        if path == netlist:
+            expected.setdefault(instance, {})[parameter] = (float(entry["value"]), entry["model"])
+    assert expected, f"no sizes map to {netlist}"
+    problems = netlist_mismatches(ROOT / netlist, expected)
+    assert not problems, "\n".join(problems)
+
+
+# Check arithmetic
+
+SATURATION_HEADER = "corner,temp_c,device,w_um,l_um,vds,vsb,vgs,id_per_w,gm_id,gm_gds,ft_hz,vdsat,vth,cgg_per_w\n"
+
+
+def write_saturation(path, rows):
+    path.write_text(SATURATION_HEADER + "".join(
+        f"tt,27,nfet_01v8,5,1,0.3,{vsb},{vgs},{density},{gm_id},50,1e9,0.1,0.5,{cgg}\n"
+        for vsb, vgs, density, gm_id, cgg in rows))
+    return size.load_table(path, size.TABLE_COLUMNS["saturation.csv"])
+
+
+def test_lookup_interpolates_between_rows(tmp_path):
+    table = write_saturation(tmp_path / "saturation.csv", [
+        (0, 0.4, 1e-7, 20.0, 4e-15),
+        (0, 0.5, 1e-6, 16.0, 5e-15),
+        (0, 0.6, 3e-6, 12.0, 6e-15),
+        (0, 0.7, 8e-6, 8.0, 7e-15),
+    ])
+    point = size.operating_point(table, "tt", "nfet_01v8", 1.0, 0.3, gm_id=13.0)
+    assert point["vgs"] == pytest.approx(0.575, abs=1e-9)
+    assert point["id_per_w"] == pytest.approx(2.5e-6, rel=1e-9)
+    assert point["cgg_per_w"] == pytest.approx(5.75e-15, rel=1e-9)
+
+    # geometric midpoint of ID/W lands halfway on a log scale
+    point = size.operating_point(table, "tt", "nfet_01v8", 1.0, 0.3, id_per_w=math.sqrt(3e-6 * 8e-6))
+    assert point["vgs"] == pytest.approx(0.65, abs=1e-9)
+    with pytest.raises(size.SizingError):
+        size.operating_point(table, "tt", "nfet_01v8", 1.0, 0.3, gm_id=30.0)
+
+
+def test_lookup_between_body_biases(tmp_path):
+    table = write_saturation(tmp_path / "saturation.csv", [
+        (0, 0.5, 1e-6, 16.0, 5e-15), (0, 0.6, 3e-6, 12.0, 6e-15),
+        (0.3, 0.6, 1e-6, 16.0, 5e-15), (0.3, 0.7, 3e-6, 12.0, 6e-15),
+    ])
+    point = size.operating_point(table, "tt", "nfet_01v8", 1.0, 0.3, gm_id=16.0, vsb=0.1)
+    assert point["vgs"] == pytest.approx(0.5 + 0.1 / 3, abs=1e-9)
+
+
+def test_miller_capacitor_from_noise_budget():
+    # 1.5 * 2 * 1.380649e-23 J/K * 358.15 K / (0.85 * 1.35e-8 V^2)
+    assert size.miller_capacitor(0.85, 1.35e-8, 1.5, 85.0) == pytest.approx(1.29277e-12, rel=1e-4)
+    assert size.miller_capacitor(0.5, 1.35e-8, 1.5, 85.0) == pytest.approx(2.19771e-12, rel=1e-4)
+
+
+def test_worst_is_found_in_both_orders():
+    values = {0.65: 120.0, 0.9: 180.0, 1.15: 140.0}
+    assert size.worst_over(values.get, [0.65, 0.9, 1.15]) == (0.9, 180.0)
+    assert size.worst_over(values.get, [1.15, 0.9, 0.65]) == (0.9, 180.0)
+    with pytest.raises(size.SizingError):
+        size.worst_over(lambda point: math.nan, [0.9])
+
+
+def write_triode(path, nfet, pfet):
+    """Conductance per um as functions of (Vgs, Vsb) for the lvt nfet and the pfet."""
+    text = "corner,temp_c,device,w_um,l_um,vds,vgs,vsb,ron_w,cgg_per_w,cjd_per_w\n"
+    for device, conductance in (("nfet_01v8_lvt", nfet), ("pfet_01v8", pfet)):
+        for gate in range(0, 19):
+            for body in range(0, 13):
+                vgs, vsb = gate / 10, body / 10
+                text += f"ss,0,{device},5,0.15,0.01,{vgs},{vsb},{1 / conductance(vgs, vsb)},1e-15,5e-16\n"
+    path.write_text(text)
+    return size.load_table(path, size.TABLE_COLUMNS["triode.csv"])
+
+
+def test_transmission_gate_terminals_and_worst(tmp_path):
+    # an nfet that conducts only with gate drive, a pfet that barely conducts
+    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb: 1e-5 + 1e-3 * vgs, lambda vgs, vsb: 1e-9)
+    ron = size.transmission_gate_ron(table, "ss", 1.7, 1.0, 1.0, 0.9)
+    assert ron == pytest.approx(1 / (1e-5 + 1e-3 * 0.8 + 1e-9), rel=1e-6)
+    assert size.worst_over(lambda v: size.transmission_gate_ron(table, "ss", 1.7, 1.0, 1.0, v),
+                           [0.65, 0.9, 1.15])[0] == 1.15
+
+    # the mirror case puts the worst at the low end
+    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb: 1e-9, lambda vgs, vsb: 1e-5 + 1e-3 * vgs)
+    assert size.worst_over(lambda v: size.transmission_gate_ron(table, "ss", 1.7, 1.0, 1.0, v),
+                           [1.15, 0.9, 0.65])[0] == 0.65
+
+
+def test_triode_body_bias_enters(tmp_path):
+    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb: 1e-3 * vgs - 5e-4 * vsb + 1e-3,
+                         lambda vgs, vsb: 1e-9)
+    point = size.triode_point(table, "ss", "nfet_01v8_lvt", 0.75, 0.35)
+    assert point["conductance"] == pytest.approx(1e-3 * 0.75 - 5e-4 * 0.35 + 1e-3, rel=1e-6)
+
+
+def test_smallest_inverter_whatever_the_row_order(tmp_path):
+    text = "corner,temp_c,vdd,wn_um,wp_um,fanout,load_ff,tf_ps,tr_ps,cin_ff\n"
+    rows = [(8, 100, 90.0, 4.0), (8, 400, 150.0, 4.0), (4, 400, 260.0, 2.0), (4, 100, 140.0, 2.0),
+            (2, 100, 200.0, 1.0), (2, 400, 440.0, 1.0)]
+    for wn, load, fall, cin in rows:
+        text += f"ss,0,1.7,{wn},{2 * wn},4,{load},{fall},{fall},{cin}\n"
+    path = tmp_path / "delay.csv"
+    path.write_text(text)
+    table = size.load_table(path, size.TABLE_COLUMNS["delay.csv"])
+
+    # 4 um: 140 ps at 108 fF, 0.4 ps/fF, so 120 ps at 58 fF
+    assert size.inverter_fall(table, "ss", 4, 58e-15) == pytest.approx(120e-12, rel=1e-6)
+    assert size.smallest_inverter(table, "ss", 58e-15, 150e-12)[0] == 4
+    assert size.smallest_inverter(table, "ss", 400e-15, 150e-12)[0] == 8
+    assert size.smallest_inverter(table, "ss", 2000e-15, 150e-12)[0] is None
+
+
+def test_chain_stages():
+    assert size.chain_stages(16.0) == (3, pytest.approx(4.0))
+    assert size.chain_stages(1.0) == (1, 1.0)
+    assert size.chain_stages(32.0)[0] == 4
+
+
+def test_resistor_and_mim_fits(tmp_path):
+    text = "corner,temp_c,device,w_um,l_um,value,unit\n"
+    for length in (1, 10, 100):
+        text += f"tt,27,res_high_po,1,{length},{400 + 300 * length},ohm\n"
+    for side in (5, 10, 20):
+        text += f"tt,27,cap_mim_m3_1,{side},{side},{2e-15 * (side + 0.15) ** 2},F\n"
+    path = tmp_path / "passives.csv"
+    path.write_text(text)
+    table = size.load_table(path, size.TABLE_COLUMNS["passives.csv"])
+    assert size.resistor_length(table, "res_high_po", 3400.0) == pytest.approx(10.0, rel=1e-9)
+    assert size.mim_side(table, 2e-15 * 25.15 ** 2) == pytest.approx(25.0, rel=1e-9)
+    with pytest.raises(size.SizingError):
+        size.resistor_length(table, "res_high_po", 100.0)
+
+
+# Reject bad inputs
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(size.SizingError, match="missing table"):
+        size.load_table(tmp_path / "saturation.csv", size.TABLE_COLUMNS["saturation.csv"])
+
+
+@pytest.mark.parametrize("field, message", [("abc", "not a number"), ("nan", "not finite"), ("", "empty")])
+def test_garbled_table_fails(tmp_path, field, message):
+    path = tmp_path / "saturation.csv"
+    path.write_text(SATURATION_HEADER + f"tt,27,nfet_01v8,5,1,0.3,0,0.5,{field},16,50,1e9,0.1,0.5,5e-15\n")
+    with pytest.raises(size.SizingError, match=message):
+        size.load_table(path, size.TABLE_COLUMNS["saturation.csv"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "saturation.csv"
+    path.write_text(SATURATION_HEADER.replace("gm_id,", "") + "tt,27,nfet_01v8,5,1,0.3,0,0.5,1e-6,50,1e9,0.1,0.5,5e-15\n")
+    with pytest.raises(size.SizingError, match="gm_id"):
+        size.load_table(path, size.TABLE_COLUMNS["saturation.csv"])
+
+
+def test_script_fails_without_tables(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "design/size.py"), "--tables", str(tmp_path),
+                             "--out", str(tmp_path / "sizes.json")], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "missing table" in result.stderr
+    assert not (tmp_path / "sizes.json").exists()
+
+
+# Check netlist reader
+
+def test_netlist_reader(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text(
+        "* block\n"
+        ".param wpair=57.6\n"
+        ".subckt block a b wtail=25.8\n"
+        "XM0 a b 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=1\n"
+        "XM1A a b 0 0 sky130_fd_pr__nfet_01v8 w={wpair} l=1\n"
+        "+ nf=6 ad=1 as=1\n"
+        "XM3A a b 0 0 sky130_fd_pr__nfet_01v8 w=4.78 l=0.3 m=2\n"
+        "XRZA a b sky130_fd_pr__res_generic_po w=1 l=11.36\n"
+        "XRZB a b sky130_fd_pr__res_generic_po w=1 l=11.36u\n"
+        "XCCA a b sky130_fd_pr__cap_mim_m3_1 w=25.51 l=25.51\n"
+        ".ends\n")
+    nfet = "sky130_fd_pr__nfet_01v8"
+    good = {"XM1A": {"w": (57.6, nfet), "l": (1.0, nfet), "nf": (6, nfet)},
+            "XM0": {"w": (25.8, nfet)},
+            "XM3A": {"w": (9.56, nfet), "l": (0.3, nfet)},
+            "XRZA": {"l": (11.36, "sky130_fd_pr__res_generic_po")},
+            "XCCA": {"w": (25.51, "sky130_fd_pr__cap_mim_m3_1")}}
+    assert netlist_mismatches(path, good) == []
+
+    problems = netlist_mismatches(path, {"XM1A": {"w": (28.8, nfet)}, "XM9A": {"w": (1.0, nfet)},
+                                         "XCCA": {"w": (25.51, nfet)},
+                                         "XRZB": {"l": (11.36, "sky130_fd_pr__res_generic_po")}})
+    assert any("XM1A:w = 57.6" in problem for problem in problems)
+    assert any("XM9A is missing" in problem for problem in problems)
+    assert any("model" in problem for problem in problems)
+    assert any("XRZB" in problem and "carries a unit" in problem for problem in problems)
+    assert netlist_mismatches(tmp_path / "absent.spice", good) == [f"netlist {tmp_path / 'absent.spice'} does not exist"]

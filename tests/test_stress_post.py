@@ -1,0 +1,162 @@
+# Stress post-script tests
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "stress_post.py"
+CASES = ROOT / "tests" / "cases" / "stress"
+POINTS = 10
+
+
+def run(folder):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, timeout=60)
+    print(done.stdout, done.stderr, sep="")
+    return done
+
+
+def figures(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+def write_raw(path, volts):
+    names = ["time", *(f"v({node})" for node in volts), "i(vdd)"]
+    kinds = ["time", *["voltage"] * len(volts), "current"]
+    columns = [np.arange(POINTS) * 1e-9, *volts.values(), np.zeros(POINTS)]
+    lines = ["Title: stress testbench", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {POINTS}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for point in range(POINTS):
+        lines.append(f" {point}\t{columns[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def background():
+    """Ramp for two points, track from 2 ns to 4 ns, hold from 6 ns to 8 ns, every node inside the rails."""
+    vdd = np.array([0.0, 0.9, 1.85] + [1.8] * 7)
+    p1 = np.zeros(POINTS)
+    p1[2:5] = 1.8
+    p2 = np.zeros(POINTS)
+    p2[6:9] = 1.8
+    return {"vdd": vdd, "in": vdd / 2, "out": vdd / 2, "p1": p1, "p2": p2, "xdut.mid": vdd / 2, "xdut.nw": vdd.copy(), "xdut.well": vdd.copy()}
+
+
+def bench(folder, volts, deck="run.sp"):
+    shutil.copy(CASES / deck, folder / "run.sp")
+    shutil.copy(CASES / "cells.spice", folder / "cells.spice")
+    write_raw(folder / "stress.raw", volts)
+    return folder
+
+
+# Check every margin and junction sign on known voltages
+def test_known_stress(tmp_path):
+    volts = background()
+    volts["out"][1] = 1.0
+    volts["xdut.nw"][3] = 3.1
+    volts["xdut.nw"][4] = -0.05
+    volts["xdut.mid"][7] = -0.25
+    done = run(bench(tmp_path, volts))
+
+    found = figures(done)
+    assert found["oxide_margin_mv"] == pytest.approx(1800 - 2050, abs=1e-3)
+    assert found["junction_margin_mv"] == pytest.approx(3600 - 3100, abs=1e-3)
+    assert found["forward_bias_mv"] == pytest.approx(250, abs=1e-3)
+    assert "worst oxide stress 2050.0 mV across g-s of xdut.xmn2" in done.stdout
+    assert "worst reverse junction 3100.0 mV across c-a of xdut.xd1" in done.stdout
+    assert "ramp window 100.0 mV across b-d of xdut.xmp1" in done.stdout
+    assert "track window 50.0 mV across c-a of xdut.xd1" in done.stdout
+    assert "hold window 250.0 mV across" in done.stdout
+
+
+# Pick the worst oxide stress in both orders
+@pytest.mark.parametrize("peaks, worst", [((2.0, 1.9), "xdut.xmn1"), ((1.9, 2.0), "xdut.xmn2")])
+def test_worst_device(tmp_path, peaks, worst):
+    volts = background()
+    volts["p1"][3], volts["p2"][7] = peaks
+    done = run(bench(tmp_path, volts))
+    assert figures(done)["oxide_margin_mv"] == pytest.approx(-200, abs=1e-3)
+    assert re.search(rf"worst oxide stress 2000.0 mV across g-\w of {worst} ", done.stdout)
+
+
+# Pick the worst reverse junction in both orders, the n-well included
+@pytest.mark.parametrize("peaks, worst", [((2.6, 2.5), "c-a of xdut.xd1"), ((2.5, 2.6), "b-0 of xdut.xmp1")])
+def test_worst_junction(tmp_path, peaks, worst):
+    volts = background()
+    volts["xdut.nw"][5], volts["xdut.well"][5] = peaks
+    done = run(bench(tmp_path, volts))
+    assert figures(done)["junction_margin_mv"] == pytest.approx(3600 - 2600, abs=1e-3)
+    assert f"worst reverse junction 2600.0 mV across {worst} " in done.stdout
+
+
+def spoil_value(folder):
+    raw = folder / "stress.raw"
+    raw.write_text(raw.read_text().replace("9.000000000000000e-01", "9.0000.0e-01", 1))
+
+
+def spoil_finite(folder):
+    raw = folder / "stress.raw"
+    raw.write_text(raw.read_text().replace("9.000000000000000e-01", "nan", 1))
+
+
+def spoil_node(folder):
+    volts = background()
+    del volts["xdut.nw"]
+    write_raw(folder / "stress.raw", volts)
+
+
+def spoil_ramp(folder):
+    volts = background()
+    volts["vdd"][:] = 1.8
+    write_raw(folder / "stress.raw", volts)
+
+
+# Reject broken inputs
+@pytest.mark.parametrize("spoil, message", [
+    (lambda folder: (folder / "stress.raw").unlink(), "stress.raw does not exist"),
+    (lambda folder: (folder / "run.sp").unlink(), "run.sp does not exist"),
+    (lambda folder: (folder / "cells.spice").unlink(), "cells.spice does not exist"),
+    (spoil_value, "does not parse"),
+    (spoil_finite, "non-finite"),
+    (spoil_node, "missing from the raw file, ngspice may have collapsed them: xdut.nw"),
+    (spoil_ramp, "ramp window holds no time point"),
+    (lambda folder: shutil.copy(CASES / "no_devices.sp", folder / "run.sp"), "no kit MOSFET or diode"),
+])
+def test_broken_input(tmp_path, spoil, message):
+    folder = bench(tmp_path, background())
+    spoil(folder)
+    done = run(folder)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert " = " not in done.stdout
+
+
+# Compare with ngspice measures of the same run
+@pytest.mark.simulation
+def test_inverter_run(tmp_path):
+    shutil.copy(CASES / "inverter.sp", tmp_path / "run.sp")
+    print("running ngspice on inverter.sp", flush=True)
+    simulated = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=30)
+    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
+    measured = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", simulated.stdout)}
+    assert len(measured) == 15, simulated.stdout
+
+    pairs = ("gate_source_n", "gate_drain_n", "drain_source_n", "gate_source_p", "gate_drain_p", "drain_source_p")
+    oxide = max(max(measured[f"{pair}_max"], -measured[f"{pair}_min"]) for pair in pairs)
+    reverse = max(measured["drain_source_n_max"], -measured["drain_source_p_min"], measured["well_max"], 0.0)
+    forward = max(-measured["drain_source_n_min"], measured["drain_source_p_max"], -measured["well_min"], 0.0)
+    supply = measured["vdd_final"]
+
+    found = figures(run(tmp_path))
+    assert found["oxide_margin_mv"] == pytest.approx((supply - oxide) * 1000, abs=0.01)
+    assert found["junction_margin_mv"] == pytest.approx((2 * supply - reverse) * 1000, abs=0.01)
+    assert found["forward_bias_mv"] == pytest.approx(forward * 1000, abs=0.01)

@@ -1,0 +1,65 @@
+# Offset trim
+
+The hawtrak macro cancels its input-referred offset with a 5-bit offset-binary trim DAC on TRIM0 (LSB) to TRIM4 (MSB). Each bit steers 2^k unit currents one way when set and the other way when clear, so the DAC midpoint lies halfway between codes 15 and 16. The trim procedure finds the code of one part and reports how well that code holds over temperature and supply. The same script is the `trim` command bench of signoff, where one run is one corner or one mismatch sample.
+
+## Measurement
+
+Both macro inputs are tied to VCM through their 500 ohm source resistors, and the macro is clocked at fclk (20 MS/s unless the header sets another value). The offset of a trial is the held differential output v(outp) - v(outn) at the end of the last hold, 1.0 ns before the period ends. Because the macro is a unity-gain sample-and-hold, that value is the offset at its input. A trial runs 4 clock periods by default. Each progress line also gives the change from the hold one period earlier, which you can use to check that the value has settled.
+
+## Search
+
+The code is searched at 27 C and 1.8 V at the process corner of the run. Codes 0, 31, 15 and 16 are measured first. The code that brings the offset nearest zero on the straight line through codes 0 and 31 is measured with its two neighbours, and the search moves on to a better neighbour at most 4 times. The measured code with the smallest offset magnitude is kept. That code is then held at four more conditions.
+
+| Condition | Temperature | Supply |
+| --- | --- | --- |
+| nominal | 27 C | 1.8 V |
+| cold | 0 C | 1.8 V |
+| hot | 85 C | 1.8 V |
+| low supply | 27 C | 1.7 V |
+| high supply | 27 C | 1.9 V |
+
+A typical sample needs 10 to 13 transients.
+
+## Figures
+
+Every figure is printed as a `name = number` line at the end of a successful run. Progress lines never contain an equals sign.
+
+| Figure | Meaning |
+| --- | --- |
+| `trimmed_offset_mv` | Largest offset magnitude of the five conditions with the chosen code |
+| `range_mv` | Smaller of abs(off(31) - mid) and abs(off(0) - mid), where mid is the untrimmed offset |
+| `code` | Chosen trim code |
+| `untrimmed_offset_mv` | Offset at the DAC midpoint, the mean of the offsets at codes 15 and 16 |
+| `step_mv` | abs(off(31) - off(0)) / 31 |
+
+## Running it
+
+Signoff starts the procedure from the project root as
+
+    python3 trim/hawtrak_trim_search.py
+
+with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck includes the header (models, temperature, seed and parameters of the corner and sample), then the leaf cells, then the top netlist, then its own fixture. The deck `trim.spice` and the full simulator output `trim_ngspice.log` are written to SIGNOFF_DIR. To run it by hand, you set the same three variables yourself.
+
+| Option | Default | Effect |
+| --- | --- | --- |
+| `--top PATH` | `spice/hawtrak.spice` | Top netlist, relative to the folder the command starts in |
+| `--periods N` | 4 | Clock periods a trial, at least 2 |
+| `--codes-only` | off | Print only the code of each trial and the final `code` figure |
+
+
+## Simulator session
+
+Every trial of a sample runs in one ngspice session, loaded through the shared library, so the mismatch draw of the sample stays the same. The trim bits (parameters trim_b0 to trim_b4) and the supply (parameter vdd) are changed with `alterparam` followed by `reset`. The reset re-reads the deck with the same seed, which gives the same mismatch draw, but it also restores the `.temp` of the header. The temperature is therefore set with `option temp` after each reset. The folder the command starts in is added to the ngspice source path, so a netlist can include files by paths relative to the project root, as in the signoff decks.
+
+A sample fails, and the command exits with status 1 and the reason on standard error, when any of the following happens:
+
+- ngspice reports an error or stops the session,
+- a transient does not make a new plot or does not reach its stop time,
+- the tagged result line of the trial is missing, unreadable or not finite,
+- a trial repeats the plot or the exact offset of an earlier trial.
+
+## Tests
+
+`tests/test_trim.py` checks the search on linear and bowed fake DACs, the failure cases, and three short ngspice sessions on the stand-in netlist in `tests/cases/trim/`. The stand-in is a static circuit whose offset falls by about 1.6 mV a code and moves with temperature. It is used only by the tests. Run them with
+
+    python3 -m pytest tests/test_trim.py
