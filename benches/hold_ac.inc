@@ -18,7 +18,7 @@ RIN vcm inn 500
 .ic v(xdut.cmc)={cmcic} v(outp)={vcm} v(outn)={vcm}
 
 * hold-phase loop, built from the leaf blocks with every switch in its hold state
-XB_BIAS vbn vbp vbcn vbcp vbcm vbt vtp vdd 0 hawtrak_bias
+XB_BIAS vbn vbp vbcn vbcp vbt vtp vdd 0 hawtrak_bias
 XB_TRIM 0 0 0 0 vdd vcm vbt trp trn vdd 0 hawtrak_trimdac
 XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 vdd 0 hawtrak_ota
 XB_CMFB yp yn vcm vbcm cmc 0 vdd vdd 0 vdd 0 hawtrak_cmfb

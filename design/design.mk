@@ -1,7 +1,7 @@
 # Device tables and first-cut sizes
 
 DESIGN_OUT := build/design
-DESIGN_TABLES := $(DESIGN_OUT)/saturation.csv $(DESIGN_OUT)/triode.csv $(DESIGN_OUT)/delay.csv $(DESIGN_OUT)/passives.csv
+DESIGN_TABLES := $(DESIGN_OUT)/saturation.csv $(DESIGN_OUT)/triode.csv $(DESIGN_OUT)/passives.csv
 
 .PHONY: tables sizes
 

@@ -8,140 +8,168 @@ import math
 import sys
 from pathlib import Path
 
-# Sampling network
-SAMPLING_CAPACITOR = 2.0e-12  # F per side, kT/C noise well under 10-bit quantization
-TOP_PLATE_PARASITIC = 0.1e-12  # F, top-plate wiring and switch junctions, estimate
-OUTPUT_LOAD = 1.0e-12  # F per side, the load of the testbench fixture
-SENSE_CAPACITANCE = 0.2e-12  # F, CMFB sense capacitors and wiring at each output
+# Levels and timing
+NOMINAL_VDD = 1.8  # V, tt supply
+SWITCH_VDD = 1.7  # V, ss 0 C supply, where switches and headroom are worst
 COMMON_MODE = 0.9  # V, VCM from the macro port
-INPUT_COMMON_MODE = 1.0  # V, VTP, the OTA input common mode in hold
+TOP_PLATE_LEVEL = 1.0  # V, VTP, the OTA input common mode in track and hold
+TRACK_TIME = 23e-9  # s, P1 rise to the P1E sampling edge at 20 MS/s
+FULL_SCALE = 1.0  # V, differential peak-to-peak
+RESOLUTION_BITS = 10
 
-# Noise and speed
-NOISE_BUDGET = 1.35e-8  # V^2, differential OTA hold noise from 1 kHz to 1 GHz
-NOISE_TEMPERATURE = 85.0  # C, the hot corner is the noisiest
-LOAD_EXCESS_FACTOR = 1.5  # load noise on top of the input pair, in the Miller noise estimate
+# Sampling network
+SAMPLING_UNIT = 0.2e-12  # F, one Cs unit
+SAMPLING_UNITS = 10  # units a side, 2 pF keeps sampled kT/C far below 10-bit quantization
+TOP_PLATE_PARASITIC = 0.1e-12  # F, top-plate wiring and switch junctions, estimate
+OUTPUT_LOAD = 1.0e-12  # F per side, the next stage
+SENSE_CAPACITANCE = 0.2e-12  # F, CMFB sense capacitor and wiring at each output
+CMFB_CAPACITOR = 150e-15  # F, sense and refresh capacitors alike, so a cycle halves a common-mode error
+
+# Noise
+NOISE_TEMPERATURE = 85.0  # C, the snr row's temperature
+SNR_MIN = 66.0  # dB, the snr row
+FULL_SCALE_POWER = 0.125  # V^2, a 1 Vpp differential sine
+
+# Bias
+BIAS_CURRENT = 20e-6  # A, one branch of the constant-gm core
+BIAS_RATIO = 4  # width ratio of the constant-gm pair
+BIAS_LENGTH = 1.0  # um, every bias mirror and the loads they feed
+NFET_MIRROR_GM_ID = 9.5  # 1/V, Vdsat near 0.17 V, so the tail copy fits under the input pair
+PFET_MIRROR_GM_ID = 7.0  # 1/V, stage 1 loads, low gm for noise with Vdsat near 0.25 V
+TRIM_BIAS_FRACTION = 0.25  # VBT branch at 5 uA for the trim reference amplifier
+LEVEL_DROP_HEADROOM = 0.3  # V across the VTP and VBCP level resistors
+LEVEL_DROP_CASCODE = 0.5  # V across the VBCN level resistor
+RESISTOR_WIDTH = 1.0  # um, bias, level and nulling resistors
+VTP_CAPACITOR = 1.0e-12  # F, holds VTP against the charge the top plates return at each reset
+
+# Stage 1
+INPUT_AREA = 60.0  # um^2, W*L of each input device for 0.71 mV offset sigma, as lvt matches worse than nfet_01v8
+INPUT_LENGTH = 0.5  # um, short for Cin and fT, long enough for gain
+MISMATCH_AVT_LVT = 5.5e-3  # V*um, Vth matching of nfet_01v8_lvt
+LOAD_RATIO = 6  # stage 1 loads and the fixed tail half at 6 bias branches, 120 uA a side
+CASCODE_GM_ID = 16.5  # 1/V, Vdsat near 80 mV in the stack
+CASCODE_LENGTH = 0.15  # um, cascode pole well above the loop's crossover
+PFET_CASCODE_LENGTH = 0.5  # um, drawn as wide as the load it cascodes
+TAIL_SENSE_LENGTH = 0.3  # um, the sense halves are replicas of the stage 2 nfets
+HEADROOM_MARGIN = 0.05  # V, every stack device keeps Vds at least Vdsat plus this
+
+# Stage 2 and compensation
+STAGE2_RATIO = 15  # 300 uA a side, so gm2 puts the second pole past twice beta*GBW
+STAGE2_GM_ID = 12.0  # 1/V, nfet common source
+STAGE2_LENGTH = 0.3  # um, above minimum for its own gain
+STAGE2_LOAD_GM_ID = 5.0  # 1/V, long and narrow loads keep their gm, and so their noise, low
+STAGE2_REPLICA_FRACTION = 0.1  # each stage 1 output drives a copy of stage 2 at a tenth of its current into VBCM
+MILLER_CAPACITANCE = 1.8e-12  # F, sets the stage 1 noise 2kT*nf/(beta*Cc) and the loop bandwidth
 CLOSED_LOOP_BANDWIDTH = 130e6  # Hz, beta*GBW at tt, 0.1 % settling inside the hold phase
 HOT_BANDWIDTH_MIN = 72e6  # Hz, beta*GBW floor at ss 85 C
-POLE_RATIO = 3.0  # second pole over beta*GBW, for about 70 degrees of phase margin
-SLEW_MIN = 100e6  # V/s, both stages, a full-scale step slews in a few ns
-
-# Input pair
-INPUT_AREA_MIN = 40.0  # um^2, offset sigma 1.8 mV at the macro input with AVT below
-MISMATCH_AVT = 3.4e-3  # V*um, Vth matching coefficient taken for nfet_01v8
-INPUT_GM_ID_RANGE = (12.0, 18.0)  # 1/V, moderate inversion, gain and noise without huge gates
-INPUT_SOURCE_BIAS = 0.3  # V, the pair's source sits this far above the substrate at tt
-
-# Stage 1 stack
-CASCODE_GM_ID = 12.0  # 1/V, small Vdsat in the stack
-CASCODE_LENGTH = 0.3  # um, short for a high cascode pole, above minimum for its own gain
-LOAD_GM_ID = 8.0  # 1/V, low gm of the pfet loads for noise and mismatch
-LOAD_LENGTH = 2.0  # um, long for matching and output resistance
-TAIL_GM_ID = 8.0  # 1/V, accurate current with a modest Vdsat
-TAIL_LENGTH = 1.0  # um, long for output resistance against the input common mode
-HEADROOM_MARGIN = 0.05  # V, every device keeps Vds at least Vdsat plus this
-HEADROOM_VDD = 1.7  # V, ss 0 C supply, the headroom corner
-
-# Stage 2
-STAGE2_GM_ID = 10.0  # 1/V, pfet common source
-STAGE2_LENGTH = 0.15  # um, the low |Vgs9| of a short pfet leaves stage 1 room for its nfet stack at ss 0 C
-SINK_GM_ID = 8.0  # 1/V, nfet current sink under CMFB control
-SINK_LENGTH = 0.5  # um, output resistance at a modest area
+POLE_RATIO_MIN = 2.0  # second pole over beta*GBW, 63 degrees before the nulling zero's lead
+SLEW_MIN = 100e6  # V/s, differential, a full-scale step slews in a few ns
 NULLING_RESISTOR_DEVICE = "res_generic_po"  # a few hundred ohms is too short on res_high_po
-NULLING_RESISTOR_STEP = 10.0  # ohm, finer than the zero placement needs
 
 # Switches at ss 0 C, 1.7 V
-SWITCH_VDD = 1.7  # V, lowest supply, where the switches are weakest
+SWITCH_LENGTH = 0.15  # um, least Ron per gate capacitance
+LVT_WIDTH_MIN = 0.42  # um, kit minimum for nfet_01v8_lvt
 BOOTSTRAP_VGS_FRACTION = 0.8  # boosted Vgs over VDD after charge sharing
-INPUT_SWITCH_RON = 100.0  # ohm, input time constant with Cs well under the track time
-TOP_PLATE_SWITCH_RON = 100.0  # ohm, matches the input switch so both plates settle together
-FLIP_SWITCH_RON = 150.0  # ohm, in series with the OTA output during hold
-FLIP_RANGE = (0.65, 1.15)  # V, bottom-plate swing of the flip switch
-RESET_VOLTAGE = 0.9  # V, outputs shorted at VCM in track
-SWITCH_LENGTH = 0.15  # um, minimum for the least Ron per gate capacitance
-# The kit's w is the total width, which BSIM4 divides over nf, so the netlist w equals the width below.
-FINGER_WIDTH_MAX = 10.0  # um, widest single finger
-BOOTSTRAP_RATIO = 4.0  # bootstrap capacitor over the gate load it drives
-BOOTSTRAP_WIRING = 0.1e-12  # F, main switch gate wiring
+INPUT_SWITCH_RON = 100.0  # ohm, signal-dependent part of the input time constant
+FLIP_SWITCH_RON = 150.0  # ohm, in series with the OTA output in hold
+BOOST_BRANCH_RATIO = 0.25  # boost path devices against the main switch, a small gate load on the boost capacitor
+TRACK_BANDWIDTH_MIN = 40e6  # Hz, (Rin + Rtop)*Cs pole, twice the clock rate
+RESET_SWITCH_RON = 4000.0  # ohm, Ron*C_L/2 near 3 ns, seven time constants in the track phase
+STAGE1_RESET_WIDTH = 2.0  # um, taken as drawn, it only has to hold X1A and X1B together in track
+CMFB_TIME_CONSTANTS = 3  # per phase, a CMFB cycle only has to halve the common-mode error
+SWITCH_WIDTH_STEP = 1.0  # um, switch widths round up to this
 
-# Bias and trim
-BIAS_CURRENT = 20e-6  # A, constant-gm reference
-BIAS_RATIO = 4.0  # width ratio of the beta multiplier
-BIAS_GM_ID = 12.0  # 1/V, unit device near the input pair's inversion level
-BIAS_LENGTH = 1.0  # um, same length as a typical input pair for gm tracking
-BIAS_RESISTOR_DEVICE = "res_high_po"  # several kohm in a short body
-TRIM_STEP = 1.04e-3  # V at the macro input for one trim LSB
-TRIM_STEP_RANGE = (0.98e-3, 1.10e-3)  # V, keeps the 5-bit range over the offset spread
-TRIM_REFERENCE_UNITS = 8  # unit devices in the reference branch
-TRIM_RESISTOR_DEVICE = "res_high_po"  # same type as the bias resistor, so the step tracks gm1 over corners
+# Trim
+TRIM_REFERENCE_UNITS = 16  # unit devices in the reference branch
+TRIM_RESISTOR_WIDTH = 0.35  # um, narrowest res_high_po, the most resistance per area
+# The step scales with 1/R of the unit resistor. The signoff trim bench, 10 mismatch samples at each of
+# tt, ss_hot and ff_cold with XRU l = 40 um, measured step_mv from 0.9192 mV (ff_cold) to 1.0645 mV (ss_hot).
+MEASURED_TRIM_LENGTH = 40.0  # um
+MEASURED_TRIM_STEPS = (0.9192e-3, 1.0645e-3)  # V, smallest and largest sample
+TRIM_RANGE_MIN = 15e-3  # V, the trim_range row
+TRIM_STEP_MAX = 1.2e-3  # V, half a step leaves 0.4 mV of the 1 mV trimmed_offset row for drift
+TRIM_CODES_PER_HALF = 15.5  # steps from code 0 or 31 to the midpoint between 15 and 16
+REFERENCE_CAPACITOR = 1.0e-12  # F, sets the reference loop's dominant pole on GR
 
-# Clock buffers
-CLOCK_FALL_MAX = 150e-12  # s at ss 0 C, 1.7 V, inside the 0.5 ns phase gaps
-CLOCK_FANOUT = 4.0  # per stage, near the least chain delay
+# Drawing grids
+WIDTH_STEP = 1.0  # um, widths computed from gm/ID
+BRANCH_STEP = 0.5  # um, boost path widths
+RESISTOR_LENGTH_STEP = 1.0  # um
+SIDE_STEP = 0.01  # um, MIM sides
 
 BOLTZMANN = 1.380649e-23
-RESISTOR_WIDTH = 1.0  # um, every resistor is drawn 1 um wide
 
 OTA = "spice/hawtrak_ota.spice"
+BIAS = "spice/hawtrak_bias.spice"
+SAMPLER = "spice/hawtrak_sampler.spice"
 BOOTSTRAP = "spice/hawtrak_bootstrap.spice"
 SWITCHES = "spice/hawtrak_switches.spice"
-BIAS = "spice/hawtrak_bias.spice"
+CMFB = "spice/hawtrak_cmfb.spice"
 TRIMDAC = "spice/hawtrak_trimdac.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+HIGH_PO = "sky130_fd_pr__res_high_po"
+GENERIC_PO = "sky130_fd_pr__" + NULLING_RESISTOR_DEVICE
+BOOTSTRAP_CELL = "hawtrak_bootstrap"
+SAMPLING_CAPACITORS = tuple(f"XCS{side}{index}" for side in "PN" for index in range(SAMPLING_UNITS))
+CMFB_SWITCHES = ("XM1P", "XM1N", "XM2P", "XM2N", "XM3P", "XM3N", "XM4P", "XM4N")
 
 # Netlist placement: quantity, file, instances, parameter, model
 PLACEMENT = [
-    ("input_pair_width", OTA, ("XM1A", "XM1B"), "w", NFET),
-    ("input_pair_length", OTA, ("XM1A", "XM1B"), "l", NFET),
-    ("input_pair_fingers", OTA, ("XM1A", "XM1B"), "nf", NFET),
-    ("nfet_cascode_width", OTA, ("XM3A", "XM3B"), "w", NFET),
-    ("nfet_cascode_length", OTA, ("XM3A", "XM3B"), "l", NFET),
-    ("nfet_cascode_fingers", OTA, ("XM3A", "XM3B"), "nf", NFET),
+    ("bias_nfet_width", BIAS, ("XMB1", "XMN1"), "w", NFET),
+    ("bias_wide_width", BIAS, ("XMB2",), "w", NFET),
+    ("bias_pfet_width", BIAS, ("XMB3", "XMB4", "XMP1", "XMP2", "XMP3"), "w", PFET),
+    ("trim_bias_pfet_width", BIAS, ("XMP5",), "w", PFET),
+    ("trim_bias_nfet_width", BIAS, ("XMN5",), "w", NFET),
+    ("bias_length", BIAS, ("XMB1", "XMB2", "XMN1", "XMN5"), "l", NFET),
+    ("bias_length", BIAS, ("XMB3", "XMB4", "XMP1", "XMP2", "XMP3", "XMP5"), "l", PFET),
+    ("cascode_length", BIAS, ("XMN2",), "l", NFET),
+    ("input_pair_length", BIAS, ("XMN3",), "l", LVT),
+    ("resistor_width", BIAS, ("XRB", "XRP", "XRC", "XRT"), "w", HIGH_PO),
+    ("vtp_capacitor_side", BIAS, ("XCVTP",), "w", MIM),
+    ("vtp_capacitor_side", BIAS, ("XCVTP",), "l", MIM),
+    ("input_pair_width", OTA, ("XM1A", "XM1B"), "w", LVT),
+    ("input_pair_length", OTA, ("XM1A", "XM1B"), "l", LVT),
+    ("cascode_width", OTA, ("XM3A", "XM3B"), "w", NFET),
+    ("cascode_length", OTA, ("XM3A", "XM3B"), "l", NFET),
     ("pfet_cascode_width", OTA, ("XM5A", "XM5B"), "w", PFET),
     ("pfet_cascode_length", OTA, ("XM5A", "XM5B"), "l", PFET),
-    ("pfet_cascode_fingers", OTA, ("XM5A", "XM5B"), "nf", PFET),
     ("pfet_load_width", OTA, ("XM7A", "XM7B"), "w", PFET),
-    ("pfet_load_length", OTA, ("XM7A", "XM7B"), "l", PFET),
-    ("pfet_load_fingers", OTA, ("XM7A", "XM7B"), "nf", PFET),
+    ("bias_length", OTA, ("XM7A", "XM7B"), "l", PFET),
     ("tail_width", OTA, ("XM0",), "w", NFET),
-    ("tail_length", OTA, ("XM0",), "l", NFET),
-    ("tail_fingers", OTA, ("XM0",), "nf", NFET),
-    ("stage2_pfet_width", OTA, ("XM9A", "XM9B"), "w", PFET),
-    ("stage2_pfet_length", OTA, ("XM9A", "XM9B"), "l", PFET),
-    ("stage2_pfet_fingers", OTA, ("XM9A", "XM9B"), "nf", PFET),
-    ("stage2_sink_width", OTA, ("XM11A", "XM11B"), "w", NFET),
-    ("stage2_sink_length", OTA, ("XM11A", "XM11B"), "l", NFET),
-    ("stage2_sink_fingers", OTA, ("XM11A", "XM11B"), "nf", NFET),
+    ("bias_length", OTA, ("XM0",), "l", NFET),
+    ("tail_sense_length", OTA, ("XM2A", "XM2B"), "l", NFET),
+    ("stage2_width", OTA, ("XM9A", "XM9B"), "w", NFET),
+    ("stage2_length", OTA, ("XM9A", "XM9B"), "l", NFET),
+    ("stage2_length", OTA, ("XM9RA", "XM9RB"), "l", NFET),
+    ("vbcm_diode_width", OTA, ("XM11R",), "w", PFET),
+    ("stage2_load_width", OTA, ("XM11A", "XM11B", "XM13A", "XM13B"), "w", PFET),
+    ("bias_length", OTA, ("XM11R", "XM11A", "XM11B", "XM13A", "XM13B"), "l", PFET),
+    ("stage1_reset_width", OTA, ("XMXR",), "w", LVT),
+    ("switch_length", OTA, ("XMXR",), "l", LVT),
     ("miller_capacitor_side", OTA, ("XCCA", "XCCB"), "w", MIM),
     ("miller_capacitor_side", OTA, ("XCCA", "XCCB"), "l", MIM),
-    ("nulling_resistor_width", OTA, ("XRZA", "XRZB"), "w", "sky130_fd_pr__" + NULLING_RESISTOR_DEVICE),
-    ("nulling_resistor_length", OTA, ("XRZA", "XRZB"), "l", "sky130_fd_pr__" + NULLING_RESISTOR_DEVICE),
-    ("input_switch_width", BOOTSTRAP, ("XMS",), "w", NFET),
-    ("input_switch_length", BOOTSTRAP, ("XMS",), "l", NFET),
-    ("input_switch_fingers", BOOTSTRAP, ("XMS",), "nf", NFET),
-    ("bootstrap_capacitor_side", BOOTSTRAP, ("XCB",), "w", MIM),
-    ("bootstrap_capacitor_side", BOOTSTRAP, ("XCB",), "l", MIM),
+    ("resistor_width", OTA, ("XRZA", "XRZB"), "w", GENERIC_PO),
+    ("sampling_unit_side", SAMPLER, SAMPLING_CAPACITORS, "w", MIM),
+    ("sampling_unit_side", SAMPLER, SAMPLING_CAPACITORS, "l", MIM),
+    ("input_switch_width", SAMPLER, ("XBOOTP", "XBOOTN"), "wmain", BOOTSTRAP_CELL),
+    ("input_branch_width", SAMPLER, ("XBOOTP", "XBOOTN"), "wbranch", BOOTSTRAP_CELL),
+    ("switch_length", BOOTSTRAP, ("XMS",), "l", NFET),
     ("top_plate_switch_width", SWITCHES, ("XMTP", "XMTN"), "w", LVT),
-    ("top_plate_switch_length", SWITCHES, ("XMTP", "XMTN"), "l", LVT),
-    ("top_plate_switch_fingers", SWITCHES, ("XMTP", "XMTN"), "nf", LVT),
-    ("flip_nfet_width", SWITCHES, ("XMFPN", "XMFNN"), "w", LVT),
-    ("flip_nfet_length", SWITCHES, ("XMFPN", "XMFNN"), "l", LVT),
-    ("flip_nfet_fingers", SWITCHES, ("XMFPN", "XMFNN"), "nf", LVT),
-    ("flip_pfet_width", SWITCHES, ("XMFPP", "XMFNP"), "w", PFET),
-    ("flip_pfet_length", SWITCHES, ("XMFPP", "XMFNP"), "l", PFET),
-    ("flip_pfet_fingers", SWITCHES, ("XMFPP", "XMFNP"), "nf", PFET),
-    ("reset_nfet_width", SWITCHES, ("XMRN",), "w", LVT),
-    ("reset_nfet_length", SWITCHES, ("XMRN",), "l", LVT),
-    ("reset_nfet_fingers", SWITCHES, ("XMRN",), "nf", LVT),
-    ("reset_pfet_width", SWITCHES, ("XMRP",), "w", PFET),
-    ("reset_pfet_length", SWITCHES, ("XMRP",), "l", PFET),
-    ("reset_pfet_fingers", SWITCHES, ("XMRP",), "nf", PFET),
-    ("bias_resistor_width", BIAS, ("XRB",), "w", "sky130_fd_pr__" + BIAS_RESISTOR_DEVICE),
-    ("bias_resistor_length", BIAS, ("XRB",), "l", "sky130_fd_pr__" + BIAS_RESISTOR_DEVICE),
-    ("trim_resistor_width", TRIMDAC, ("XRU",), "w", "sky130_fd_pr__" + TRIM_RESISTOR_DEVICE),
-    ("trim_resistor_length", TRIMDAC, ("XRU",), "l", "sky130_fd_pr__" + TRIM_RESISTOR_DEVICE),
+    ("switch_length", SWITCHES, ("XMTP", "XMTN"), "l", LVT),
+    ("flip_switch_width", SWITCHES, ("XFLIPP", "XFLIPN"), "wmain", BOOTSTRAP_CELL),
+    ("flip_branch_width", SWITCHES, ("XFLIPP", "XFLIPN"), "wbranch", BOOTSTRAP_CELL),
+    ("reset_switch_width", SWITCHES, ("XMRN",), "w", LVT),
+    ("switch_length", SWITCHES, ("XMRN",), "l", LVT),
+    ("cmfb_capacitor_side", CMFB, ("XCSP", "XCSN", "XCRP", "XCRN"), "w", MIM),
+    ("cmfb_capacitor_side", CMFB, ("XCSP", "XCSN", "XCRP", "XCRN"), "l", MIM),
+    ("cmfb_switch_width", CMFB, CMFB_SWITCHES, "w", LVT),
+    ("switch_length", CMFB, CMFB_SWITCHES, "l", LVT),
+    ("trim_resistor_width", TRIMDAC, ("XRU",), "w", HIGH_PO),
+    ("reference_capacitor_side", TRIMDAC, ("XCGR",), "w", MIM),
+    ("reference_capacitor_side", TRIMDAC, ("XCGR",), "l", MIM),
 ]
 
 TEXT_COLUMNS = {"corner", "device", "unit"}
@@ -149,7 +177,6 @@ TABLE_COLUMNS = {
     "saturation.csv": ["corner", "temp_c", "device", "l_um", "vds", "vsb", "vgs", "id_per_w", "gm_id",
                        "gm_gds", "ft_hz", "vdsat", "vth", "cgg_per_w"],
     "triode.csv": ["corner", "temp_c", "device", "l_um", "vgs", "vsb", "ron_w", "cgg_per_w", "cjd_per_w"],
-    "delay.csv": ["corner", "temp_c", "vdd", "wn_um", "wp_um", "fanout", "load_ff", "tf_ps", "tr_ps", "cin_ff"],
     "passives.csv": ["corner", "temp_c", "device", "w_um", "l_um", "value", "unit"],
 }
 
@@ -310,13 +337,13 @@ def triode_point(triode, corner, device, vgs, vsb):
     return result
 
 
-def resistor_fit(passives, device, corner, temperature):
-    rows = select(passives, device=device, corner=corner, temp_c=float(temperature))
+def resistor_fit(passives, device, width, corner="tt", temperature=27.0):
+    rows = select(passives, device=device, w_um=float(width), corner=corner, temp_c=float(temperature))
     lengths = [row["l_um"] for row in rows]
     values = [row["value"] for row in rows]
     count = len(rows)
     if count < 2:
-        raise SizingError(f"need two lengths of {device} to fit")
+        raise SizingError(f"need two lengths of {device} w={width:g} to fit")
     mean_length = sum(lengths) / count
     mean_value = sum(values) / count
     slope = (sum((x - mean_length) * (y - mean_value) for x, y in zip(lengths, values))
@@ -324,68 +351,63 @@ def resistor_fit(passives, device, corner, temperature):
     return mean_value - slope * mean_length, slope
 
 
-def resistor_length(passives, device, resistance, corner="tt", temperature=27.0):
-    offset, slope = resistor_fit(passives, device, corner, temperature)
+def resistor_length(passives, device, width, resistance, corner="tt", temperature=27.0):
+    offset, slope = resistor_fit(passives, device, width, corner, temperature)
     length = (resistance - offset) / slope
     if length <= 0:
         raise SizingError(f"{resistance:g} ohm is below the end resistance of {device} ({offset:g} ohm)")
     return length
 
 
-def resistor_value(passives, device, length, corner="tt", temperature=27.0):
-    offset, slope = resistor_fit(passives, device, corner, temperature)
+def resistor_value(passives, device, width, length, corner="tt", temperature=27.0):
+    offset, slope = resistor_fit(passives, device, width, corner, temperature)
     return offset + slope * length
 
 
-def mim_fit(passives, corner, temperature):
-    """sqrt(C) is linear in the side of a square MIM: slope and intercept."""
+def mim_fit(passives, corner="tt", temperature=27.0):
+    """Area and edge terms of a square MIM, C = a*s^2 + b*s, by least squares."""
     rows = select(passives, device="cap_mim_m3_1", corner=corner, temp_c=float(temperature))
     if len(rows) < 2:
         raise SizingError("need two MIM sizes to fit")
     sides = [row["w_um"] for row in rows]
-    roots = [math.sqrt(row["value"]) for row in rows]
-    mean_side = sum(sides) / len(rows)
-    mean_root = sum(roots) / len(rows)
-    slope = (sum((x - mean_side) * (y - mean_root) for x, y in zip(sides, roots))
-             / sum((x - mean_side) ** 2 for x in sides))
-    return slope, mean_root - slope * mean_side
+    values = [row["value"] for row in rows]
+    s4 = sum(s ** 4 for s in sides)
+    s3 = sum(s ** 3 for s in sides)
+    s2 = sum(s ** 2 for s in sides)
+    c2 = sum(s ** 2 * c for s, c in zip(sides, values))
+    c1 = sum(s * c for s, c in zip(sides, values))
+    determinant = s4 * s2 - s3 * s3
+    if determinant == 0:
+        raise SizingError("MIM sides do not span a fit")
+    area = (c2 * s2 - c1 * s3) / determinant
+    edge = (s4 * c1 - s3 * c2) / determinant
+    if area <= 0:
+        raise SizingError("MIM fit has no positive area term")
+    return area, edge
 
 
 def mim_side(passives, capacitance, corner="tt", temperature=27.0):
-    slope, intercept = mim_fit(passives, corner, temperature)
-    return (math.sqrt(capacitance) - intercept) / slope
+    area, edge = mim_fit(passives, corner, temperature)
+    return (-edge + math.sqrt(edge * edge + 4 * area * capacitance)) / (2 * area)
 
 
 def mim_value(passives, side, corner="tt", temperature=27.0):
-    slope, intercept = mim_fit(passives, corner, temperature)
-    return (intercept + slope * side) ** 2
+    area, edge = mim_fit(passives, corner, temperature)
+    return area * side * side + edge * side
 
 
 # Compute figures
 
-def miller_capacitor(beta, budget=NOISE_BUDGET, excess=LOAD_EXCESS_FACTOR, temperature=NOISE_TEMPERATURE):
-    """Cc from the hold-phase noise n_f*2kT/(beta*Cc)."""
-    return excess * 2 * BOLTZMANN * (temperature + 273.15) / (beta * budget)
+def round_up(value, step):
+    return round(math.ceil(value / step - 1e-9) * step, 6)
 
 
-def round_up(value, step=0.01):
-    return math.ceil(value / step - 1e-9) * step
+def round_down(value, step):
+    return round(math.floor(value / step + 1e-9) * step, 6)
 
 
-def round_near(value, step=0.01):
-    return round(value / step) * step
-
-
-def fingers(width):
-    count = max(1, math.ceil(width / FINGER_WIDTH_MAX - 1e-9))
-    per_finger = round_up(width / count)
-    return count, round(per_finger * count, 2)
-
-
-def transmission_gate_ron(triode, corner, vdd, wn, wp, voltage):
-    nfet = triode_point(triode, corner, "nfet_01v8_lvt", vdd - voltage, voltage)
-    pfet = triode_point(triode, corner, "pfet_01v8", voltage, vdd - voltage)
-    return 1.0 / (wn * nfet["conductance"] + wp * pfet["conductance"])
+def round_near(value, step):
+    return round(round(value / step) * step, 6)
 
 
 def worst_over(function, points):
@@ -403,47 +425,59 @@ def worst_over(function, points):
     return worst_point, worst_value
 
 
-def size_transmission_gate(triode, corner, vdd, voltages, ron_max):
-    """Wn and Wp for the worst Ron at ron_max with the least total gate capacitance."""
-    best = None
-    for step in range(0, 41):
-        ratio = 0.25 * 2 ** (step / 8)
-        _, worst = worst_over(lambda v: transmission_gate_ron(triode, corner, vdd, 1.0, ratio, v), voltages)
-        wn = worst / ron_max
-        wp = wn * ratio
-        gate = (wn * triode_point(triode, corner, "nfet_01v8_lvt", vdd, 0.0)["cgg_per_w"]
-                + wp * triode_point(triode, corner, "pfet_01v8", vdd, 0.0)["cgg_per_w"])
-        if best is None or gate < best[2]:
-            best = (wn, wp, gate)
-    return best
+def thermal_energy(temperature):
+    return BOLTZMANN * (temperature + 273.15)
 
 
-def smallest_inverter(delay, corner, load, limit):
-    """Smallest table inverter whose fall delay into load stays under limit; None if none does."""
-    rows = select(delay, corner=corner)
-    sizes = sorted({row["wn_um"] for row in rows})
-    for size in sizes:
-        fall = inverter_fall(delay, corner, size, load)
-        if fall < limit:
-            return size, fall
-    return None, inverter_fall(delay, corner, sizes[-1], load)
+def sampled_noise(beta, sampling, temperature):
+    """Differential sampled kT/C referred to the input, as the noise bench adds it."""
+    return 2 * thermal_energy(temperature) / (beta * sampling)
 
 
-def inverter_fall(delay, corner, size, load):
-    """Fall delay from the two table loads, linear in the total load capacitance."""
-    rows = sorted(select(delay, corner=corner, wn_um=float(size)), key=lambda row: row["load_ff"])
-    if len(rows) < 2:
-        raise SizingError(f"delay table needs two loads for the {size:g} um inverter")
-    first, last = rows[0], rows[-1]
-    total_first = first["fanout"] * first["cin_ff"] + first["load_ff"]
-    total_last = last["fanout"] * last["cin_ff"] + last["load_ff"]
-    slope = (last["tf_ps"] - first["tf_ps"]) / (total_last - total_first)
-    return (first["tf_ps"] + slope * (load * 1e15 - total_first)) * 1e-12
+def stage1_noise(beta, miller, excess, temperature):
+    """Differential stage 1 noise of the closed loop, 2kT*nf/(beta*Cc)."""
+    return 2 * thermal_energy(temperature) * excess / (beta * miller)
 
 
-def inverter_input(delay, corner, size):
-    return sum(row["cin_ff"] for row in select(delay, corner=corner, wn_um=float(size))) \
-        / len(select(delay, corner=corner, wn_um=float(size))) * 1e-15
+def stage2_noise(load, excess, temperature):
+    """Differential stage 2 noise at the outputs, 2kT*n2/C_L."""
+    return 2 * thermal_energy(temperature) * excess / load
+
+
+def slew_rates(tail_current, stage2_current, miller, load):
+    """Differential slew of each stage. The rising output has only the fixed load current for C_L and Cc."""
+    return tail_current / miller, 2 * stage2_current / (load + miller)
+
+
+def switch_ron(triode, device, vgs, vsb, width, corner="ss"):
+    return 1.0 / (triode_point(triode, corner, device, vgs, vsb)["conductance"] * width)
+
+
+def constant_gm_resistance(saturation, current, unit_width, ratio, length, corner="tt"):
+    """Source resistor of the wide device, (Vgs1 - Vgs2)/I, with the wide device's body effect."""
+    vds = vds_sets(saturation, corner, "nfet_01v8")[-1]
+    unit = operating_point(saturation, corner, "nfet_01v8", length, vds, id_per_w=current / unit_width)
+    resistance = 0.0
+    for _ in range(50):
+        wide = operating_point(saturation, corner, "nfet_01v8", length, vds,
+                               id_per_w=current / (ratio * unit_width), vsb=current * resistance)
+        updated = (unit["vgs"] - wide["vgs"]) / current
+        if abs(updated - resistance) < 1e-3:
+            return updated
+        resistance = updated
+    raise SizingError("constant-gm resistor did not converge")
+
+
+def trim_step(passives, measured_step, length):
+    """Step at a unit resistor length, scaled from a step measured at MEASURED_TRIM_LENGTH by 1/R."""
+    measured = resistor_value(passives, "res_high_po", TRIM_RESISTOR_WIDTH, MEASURED_TRIM_LENGTH)
+    return measured_step * measured / resistor_value(passives, "res_high_po", TRIM_RESISTOR_WIDTH, length)
+
+
+def trim_length(passives, measured_step, step):
+    """Unit resistor length that turns a step measured at MEASURED_TRIM_LENGTH into step."""
+    measured = resistor_value(passives, "res_high_po", TRIM_RESISTOR_WIDTH, MEASURED_TRIM_LENGTH)
+    return resistor_length(passives, "res_high_po", TRIM_RESISTOR_WIDTH, measured * measured_step / step)
 
 
 # Print and record
@@ -452,65 +486,72 @@ class Report:
     def __init__(self):
         self.quantities = {}
         self.checks = []
-        print(f"{'quantity':<34} {'value':>12}  {'unit':<8} reason", flush=True)
+        print(f"{'quantity':<34} {'value':>10}  {'unit':<7} reason", flush=True)
         print("-" * 100, flush=True)
+
+    def section(self, title):
+        print(f"\n[{title}]", flush=True)
 
     def add(self, key, value, unit, reason):
         if isinstance(value, float) and not math.isfinite(value):
             raise SizingError(f"{key} is not finite")
+        if key in self.quantities:
+            raise SizingError(f"{key} is computed twice")
+        if not reason:
+            raise SizingError(f"{key} has no reason")
         self.quantities[key] = {"value": value, "unit": unit, "reason": reason}
         shown = f"{value:.4g}" if isinstance(value, float) else str(value)
-        print(f"{key:<34} {shown:>12}  {unit:<8} {reason}", flush=True)
+        print(f"{key:<34} {shown:>10}  {unit:<7} {reason}", flush=True)
         return value
 
     def check(self, name, value, limit, passed, unit):
+        if not math.isfinite(value):
+            raise SizingError(f"check {name} is not finite")
         self.checks.append({"name": name, "value": value, "limit": limit, "unit": unit, "pass": bool(passed)})
         if not passed:
-            print(f"!!! SHORTFALL: {name} = {value:.4g} {unit}, limit {limit} {unit}", flush=True)
+            print(f"MISS {name}: {value:.4g} {unit}, limit {limit} {unit}", flush=True)
 
 
-def input_source(saturation, length, density):
-    """Source of the input pair at ss 0 C, with its own body effect."""
-    source = INPUT_SOURCE_BIAS
-    for _ in range(30):
-        point = operating_point(saturation, "ss", "nfet_01v8", length, 0.3, id_per_w=density, vsb=max(source, 0.0))
-        updated = INPUT_COMMON_MODE - point["vgs"]
+def tail_level(saturation, corner, density):
+    """Source of the input pair below VTP, with the pair's own body effect."""
+    vds = vds_sets(saturation, corner, "nfet_01v8_lvt")[0]
+    source = 0.3
+    for _ in range(50):
+        point = operating_point(saturation, corner, "nfet_01v8_lvt", INPUT_LENGTH, vds, id_per_w=density,
+                                vsb=max(source, 0.0))
+        updated = TOP_PLATE_LEVEL - point["vgs"]
         if abs(updated - source) < 1e-6:
-            return updated
+            return updated, point
         source = updated
-    raise SizingError("input pair source voltage did not converge")
+    raise SizingError("input pair source did not converge")
 
 
-def headroom(saturation, design):
-    """Stage 1 stack at ss 0 C as (name, Vds, Vdsat), spare voltage split evenly in each segment."""
-    corner, vds = "ss", 0.3
-    source = input_source(saturation, design["input_length"], design["input_density"])
-    vgs_input = INPUT_COMMON_MODE - source
-    stage2 = operating_point(saturation, corner, "pfet_01v8", STAGE2_LENGTH, vds_sets(saturation, corner, "pfet_01v8")[-1],
-                             id_per_w=design["stage2_density"])
-    output = HEADROOM_VDD - stage2["vgs"]
+def stack(saturation, corner, vdd, design):
+    """Stage 1 stack as (name, Vds, Vdsat), the spare voltage of each segment split evenly."""
+    low_vds = vds_sets(saturation, corner, "nfet_01v8")[0]
+    high_vds = vds_sets(saturation, corner, "nfet_01v8")[-1]
 
-    def vdsat(device, length, density):
-        return operating_point(saturation, corner, device, length, vds, id_per_w=density)["vdsat"]
+    def vdsat(device, length, density, vsb=0.0):
+        return operating_point(saturation, corner, device, length, low_vds, id_per_w=density, vsb=vsb)["vdsat"]
 
-    tail = vdsat("nfet_01v8", TAIL_LENGTH, design["tail_density"])
-    pair = operating_point(saturation, corner, "nfet_01v8", design["input_length"], vds,
-                           id_per_w=design["input_density"], vsb=max(source, 0.0))["vdsat"]
-    cascode = vdsat("nfet_01v8", CASCODE_LENGTH, design["cascode_density"])
-    pcascode = vdsat("pfet_01v8", CASCODE_LENGTH, design["pcascode_density"])
-    load = vdsat("pfet_01v8", LOAD_LENGTH, design["load_density"])
-
-    lower = output - source
-    lower_spare = (lower - pair - cascode) / 2
-    upper = HEADROOM_VDD - output
-    upper_spare = (upper - pcascode - load) / 2
+    tail, pair = tail_level(saturation, corner, design["input_density"])
+    output = operating_point(saturation, corner, "nfet_01v8", STAGE2_LENGTH, high_vds,
+                             id_per_w=design["stage2_density"])["vgs"]
+    cascode_guess = (tail + output) / 2
+    cascode = vdsat("nfet_01v8", CASCODE_LENGTH, design["cascode_density"], vsb=cascode_guess)
+    lower_spare = (output - tail - pair["vdsat"] - cascode) / 2
+    middle = tail + pair["vdsat"] + lower_spare
+    pfet_cascode = vdsat("pfet_01v8", PFET_CASCODE_LENGTH, design["pfet_cascode_density"])
+    load = vdsat("pfet_01v8", BIAS_LENGTH, design["load_density"])
+    upper_spare = (vdd - output - pfet_cascode - load) / 2
     return {
-        "input_source": source, "input_vgs": vgs_input, "stage1_output": output,
-        "stack": [
-            ("tail XM0", source, tail),
-            ("input XM1", pair + lower_spare, pair),
+        "tail": tail, "output": output, "middle": middle, "pair": pair,
+        "devices": [
+            ("tail XM0", tail, vdsat("nfet_01v8", BIAS_LENGTH, design["tail_density"])),
+            ("tail sense XM2", tail, vdsat("nfet_01v8", TAIL_SENSE_LENGTH, design["sense_density"])),
+            ("input XM1", pair["vdsat"] + lower_spare, pair["vdsat"]),
             ("cascode XM3", cascode + lower_spare, cascode),
-            ("pfet cascode XM5", pcascode + upper_spare, pcascode),
+            ("pfet cascode XM5", pfet_cascode + upper_spare, pfet_cascode),
             ("pfet load XM7", load + upper_spare, load),
         ],
     }
@@ -519,298 +560,323 @@ def headroom(saturation, design):
 def size(tables, report):
     saturation = load_table(tables / "saturation.csv", TABLE_COLUMNS["saturation.csv"])
     triode = load_table(tables / "triode.csv", TABLE_COLUMNS["triode.csv"])
-    delay = load_table(tables / "delay.csv", TABLE_COLUMNS["delay.csv"])
     passives = load_table(tables / "passives.csv", TABLE_COLUMNS["passives.csv"])
-    tt_vds_high = vds_sets(saturation, "tt", "pfet_01v8")[-1]
+    high = vds_sets(saturation, "tt", "nfet_01v8")[-1]
+    low = vds_sets(saturation, "tt", "nfet_01v8")[0]
+    design = {}
 
-    # iterate Cc, beta and the input pair on Cin
-    tail_point = operating_point(saturation, "tt", "nfet_01v8", TAIL_LENGTH, 0.3, gm_id=TAIL_GM_ID)
-    tail_vdsat = operating_point(saturation, "ss", "nfet_01v8", TAIL_LENGTH, 0.3,
-                                 id_per_w=tail_point["id_per_w"])["vdsat"]
+    # size bias mirrors
+    report.section("bias")
+    nfet = operating_point(saturation, "tt", "nfet_01v8", BIAS_LENGTH, high, gm_id=NFET_MIRROR_GM_ID)
+    raw = BIAS_CURRENT / nfet["id_per_w"]
+    unit = report.add("bias_nfet_width", round_near(raw, WIDTH_STEP), "um",
+                      f"{BIAS_CURRENT * 1e6:g} uA at gm/ID {NFET_MIRROR_GM_ID:g}, {raw:.2f} um")
+    report.add("bias_length", BIAS_LENGTH, "um", "every mirror, and the loads and tail they feed")
+    report.add("bias_wide_width", BIAS_RATIO * unit, "um", f"{BIAS_RATIO} units, constant-gm ratio")
+    pfet = operating_point(saturation, "tt", "pfet_01v8", BIAS_LENGTH, high, gm_id=PFET_MIRROR_GM_ID)
+    raw = BIAS_CURRENT / pfet["id_per_w"]
+    pfet_unit = report.add("bias_pfet_width", round_near(raw, WIDTH_STEP), "um",
+                           f"{BIAS_CURRENT * 1e6:g} uA at gm/ID {PFET_MIRROR_GM_ID:g}, {raw:.2f} um")
+    report.add("trim_bias_pfet_width", TRIM_BIAS_FRACTION * pfet_unit, "um",
+               f"{TRIM_BIAS_FRACTION * BIAS_CURRENT * 1e6:g} uA VBT branch")
+    report.add("trim_bias_nfet_width", TRIM_BIAS_FRACTION * unit, "um", "VBT diode at the mirror density")
+    resistance = constant_gm_resistance(saturation, BIAS_CURRENT, unit, BIAS_RATIO, BIAS_LENGTH)
+    report.add("bias_resistance", resistance / 1e3, "kohm", f"(Vgs1 - Vgs{BIAS_RATIO})/I with body effect")
+    report.add("resistor_width", RESISTOR_WIDTH, "um", "res_high_po and res_generic_po")
+    raw = resistor_length(passives, "res_high_po", RESISTOR_WIDTH, resistance)
+    report.add("bias_resistor_length", round_near(raw, RESISTOR_LENGTH_STEP), "um",
+               f"kit R(l) at tt, {raw:.2f} um")
+    for key, drop, where in (("vtp_resistor_length", LEVEL_DROP_HEADROOM, "VTP below the pair replica"),
+                             ("vbcp_resistor_length", LEVEL_DROP_HEADROOM, "VBCP below the pfet diode"),
+                             ("vbcn_resistor_length", LEVEL_DROP_CASCODE, "VBCN above the cascode replica")):
+        raw = resistor_length(passives, "res_high_po", RESISTOR_WIDTH, drop / BIAS_CURRENT)
+        report.add(key, round_near(raw, RESISTOR_LENGTH_STEP), "um",
+                   f"{drop:g} V at {BIAS_CURRENT * 1e6:g} uA, {where}, {raw:.2f} um")
+    side = mim_side(passives, VTP_CAPACITOR)
+    report.add("vtp_capacitor_side", round_near(side, SIDE_STEP), "um",
+               f"square MIM for {VTP_CAPACITOR * 1e12:g} pF")
 
-    def input_choice(gm1, cc):
-        low, high = INPUT_GM_ID_RANGE
+    # size stage 1 around the 6x current
+    report.section("stage 1")
+    pair_current = LOAD_RATIO * BIAS_CURRENT
+    report.add("pair_current", pair_current * 1e6, "uA", f"{LOAD_RATIO} bias branches a side")
+    report.add("pfet_load_width", LOAD_RATIO * pfet_unit, "um", f"{LOAD_RATIO} x the VBP diode")
+    report.add("tail_width", LOAD_RATIO * unit, "um", f"fixed half of the tail, {LOAD_RATIO} x the VBN diode")
+    width = round_near(INPUT_AREA / INPUT_LENGTH, WIDTH_STEP)
+    report.add("input_pair_width", width, "um", f"W*L = {INPUT_AREA:g} um^2")
+    report.add("input_pair_length", INPUT_LENGTH, "um", "nfet_01v8_lvt, so the tail keeps headroom under VTP")
+    design["input_density"] = pair_current / width
+    tail, pair = tail_level(saturation, "tt", design["input_density"])
+    gm1 = pair["gm_id"] * pair_current
+    report.add("input_pair_gm_id", pair["gm_id"], "1/V", f"tt, source at {tail:.3f} V")
+    report.add("input_transconductance", gm1 * 1e3, "mS", "gm/ID x ID at tt")
+    sigma = MISMATCH_AVT_LVT / math.sqrt(width * INPUT_LENGTH)
+    report.add("input_offset_sigma", sigma * 1e3, "mV", f"AVT/sqrt(W*L), AVT {MISMATCH_AVT_LVT * 1e3:g} mV*um")
+    cin = width * pair["cgg_per_w"]
+    report.add("input_capacitance", cin * 1e12, "pF", "pair Cgg at tt")
+    report.add("pair_replica_width", round_near(width * BIAS_CURRENT / pair_current, WIDTH_STEP), "um",
+               "VTP diode at the pair's density")
+    report.add("cascode_length", CASCODE_LENGTH, "um", "cascode pole well above the loop's crossover")
 
-        def candidate(length, gm_id):
-            point = operating_point(saturation, "tt", "nfet_01v8", length, 0.3, gm_id=gm_id,
-                                    vsb=INPUT_SOURCE_BIAS)
-            current = gm1 / gm_id
-            width = current / point["id_per_w"]
-            source = input_source(saturation, length, point["id_per_w"])
-            return {"fits": width * length >= INPUT_AREA_MIN and source - tail_vdsat >= HEADROOM_MARGIN,
-                    "input_length": length, "input_gm_id": gm_id, "input_current": current,
-                    "input_width": width, "input_density": point["id_per_w"],
-                    "input_cin": width * point["cgg_per_w"], "input_point": point}
-
-        # take the lowest gm/ID that meets the area floor and leaves the tail its Vds at ss 0 C
-        best = None
-        for length in sorted({row["l_um"] for row in saturation if row["device"] == "nfet_01v8"}):
-            try:
-                if not candidate(length, high)["fits"]:
-                    continue
-                lower, upper = low, high
-                if not candidate(length, low)["fits"]:
-                    for _ in range(40):
-                        middle = (lower + upper) / 2
-                        if not candidate(length, middle)["fits"]:
-                            lower = middle
-                        else:
-                            upper = middle
-                else:
-                    upper = low
-                choice = candidate(length, upper)
-            except SizingError:
-                continue
-            if 2 * choice["input_current"] / cc < SLEW_MIN:
-                continue
-            if best is None or choice["input_cin"] < best["input_cin"]:
-                best = choice
-        if best is None:
-            raise SizingError("no input pair length and gm/ID meets the area, tail headroom and slew targets")
-        return best
-
-    cin = 0.0
-    for _ in range(50):
-        beta = SAMPLING_CAPACITOR / (SAMPLING_CAPACITOR + cin + TOP_PLATE_PARASITIC)
-        cc = miller_capacitor(beta)
-        gm1 = 2 * math.pi * (CLOSED_LOOP_BANDWIDTH / beta) * cc
-        pair = input_choice(gm1, cc)
-        if abs(pair["input_cin"] - cin) < 1e-18:
-            break
-        cin = pair["input_cin"]
-    else:
-        raise SizingError("input capacitance did not converge")
-
-    report.add("sampling_capacitor", SAMPLING_CAPACITOR * 1e12, "pF", "kT/C per side")
-    report.add("input_capacitance", cin * 1e12, "pF", "input pair Cgg from the tt table")
-    report.add("feedback_factor", beta, "", "Cs/(Cs+Cin+Ctop) in hold")
-    report.add("miller_capacitance", cc * 1e12, "pF", f"n_f*2kT/(beta*Cc) = {NOISE_BUDGET:g} V^2 at {NOISE_TEMPERATURE:g} C")
-    report.add("unity_gain_bandwidth", CLOSED_LOOP_BANDWIDTH / beta / 1e6, "MHz", "beta*GBW at tt")
-    report.add("input_transconductance", gm1 * 1e3, "mS", "gm1 = 2*pi*GBW*Cc")
-    report.add("input_pair_gm_id", pair["input_gm_id"], "1/V", "least Cin with W*L >= 40 um^2 and tail headroom")
-    report.add("input_pair_current", pair["input_current"] * 1e6, "uA", "gm1/(gm/ID), each side")
-    count, width = fingers(pair["input_width"])
-    report.add("input_pair_width", width, "um", "ID/(ID/W), total over fingers")
-    report.add("input_pair_length", round_near(pair["input_length"]), "um", "least Cin over the table lengths")
-    report.add("input_pair_fingers", count, "", f"fingers at most {FINGER_WIDTH_MAX:g} um")
-    area = width * pair["input_length"]
-    report.add("input_pair_offset_sigma", MISMATCH_AVT / math.sqrt(area) * math.sqrt(2) * 1e3, "mV",
-               "AVT*sqrt(2/(W*L)), pair only")
-    ft_input = pair["input_point"]["ft_hz"]
-    report.add("input_pair_transit_frequency", ft_input / 1e9, "GHz", "fT at the pair's bias")
-
-    # size stage 1 stack
-    current = pair["input_current"]
-    design = {"input_length": pair["input_length"], "input_density": current / width}
-
-    def device(key, device_name, length, gm_id, branch_current, vds, reason):
-        point = operating_point(saturation, "tt", device_name, length, vds, gm_id=gm_id)
-        count, width = fingers(branch_current / point["id_per_w"])
-        report.add(f"{key}_width", width, "um", reason)
-        report.add(f"{key}_length", round_near(length), "um", "")
-        report.add(f"{key}_fingers", count, "", "")
-        return branch_current / width, point
-
-    design["cascode_density"], cascode = device("nfet_cascode", "nfet_01v8", CASCODE_LENGTH, CASCODE_GM_ID,
-                                                current, 0.3, f"gm/ID {CASCODE_GM_ID:g}")
-    design["pcascode_density"], pcascode = device("pfet_cascode", "pfet_01v8", CASCODE_LENGTH, CASCODE_GM_ID,
-                                                  current, 0.3, f"gm/ID {CASCODE_GM_ID:g}")
-    design["load_density"], load = device("pfet_load", "pfet_01v8", LOAD_LENGTH, LOAD_GM_ID, current, 0.3,
-                                          f"gm/ID {LOAD_GM_ID:g}, low noise")
-    tail_current = 2 * current
-    design["tail_density"], _ = device("tail", "nfet_01v8", TAIL_LENGTH, TAIL_GM_ID, tail_current, 0.3,
-                                          f"2*ID1 at gm/ID {TAIL_GM_ID:g}")
-    report.add("tail_current", tail_current * 1e6, "uA", "twice the pair current")
-    report.add("load_noise_factor", 1 + LOAD_GM_ID / pair["input_gm_id"], "",
-               f"1 + gm7/gm1, taken as {LOAD_EXCESS_FACTOR:g} for Cc")
+    # take a first cascode density without body effect, for the stack's midpoint below
+    cascode = operating_point(saturation, "tt", "nfet_01v8", CASCODE_LENGTH, low, gm_id=CASCODE_GM_ID, vsb=0.0)
+    design["cascode_density"] = cascode["id_per_w"]
+    report.add("pfet_cascode_width", LOAD_RATIO * pfet_unit, "um", "as wide as the load XM7")
+    report.add("pfet_cascode_length", PFET_CASCODE_LENGTH, "um", "half the load's length")
+    design["pfet_cascode_density"] = pair_current / (LOAD_RATIO * pfet_unit)
+    design["load_density"] = design["pfet_cascode_density"]
+    design["tail_density"] = BIAS_CURRENT / unit
 
     # size stage 2
-    series = SAMPLING_CAPACITOR * (cin + TOP_PLATE_PARASITIC) / (SAMPLING_CAPACITOR + cin + TOP_PLATE_PARASITIC)
-    load_capacitance = OUTPUT_LOAD + series + SENSE_CAPACITANCE
-    report.add("output_load", load_capacitance * 1e12, "pF", "1 pF + Cs in series with Cin+Ctop + sense")
-    pole = POLE_RATIO * CLOSED_LOOP_BANDWIDTH
-    gm2 = 2 * math.pi * pole * load_capacitance
-    report.add("second_pole", pole / 1e6, "MHz", f"{POLE_RATIO:g} times beta*GBW")
-    report.add("stage2_transconductance", gm2 * 1e3, "mS", "gm2 = 2*pi*f_p2*C_L")
-    stage2_current = gm2 / STAGE2_GM_ID
-    report.add("stage2_current", stage2_current * 1e6, "uA", f"gm2/{STAGE2_GM_ID:g}, each side")
-    design["stage2_density"], stage2 = device("stage2_pfet", "pfet_01v8", STAGE2_LENGTH, STAGE2_GM_ID,
-                                              stage2_current, tt_vds_high, f"gm/ID {STAGE2_GM_ID:g}")
-    design["sink_density"], sink = device("stage2_sink", "nfet_01v8", SINK_LENGTH, SINK_GM_ID,
-                                          stage2_current, tt_vds_high, f"gm/ID {SINK_GM_ID:g}")
+    report.section("stage 2")
+    stage2_current = STAGE2_RATIO * BIAS_CURRENT
+    report.add("stage2_current", stage2_current * 1e6, "uA", f"{STAGE2_RATIO} bias branches a side")
+    stage2 = operating_point(saturation, "tt", "nfet_01v8", STAGE2_LENGTH, high, gm_id=STAGE2_GM_ID)
+    raw = stage2_current / stage2["id_per_w"]
+    stage2_width = report.add("stage2_width", round_near(raw, WIDTH_STEP), "um",
+                              f"gm/ID {STAGE2_GM_ID:g}, {raw:.2f} um")
+    report.add("stage2_length", STAGE2_LENGTH, "um", "above minimum for its own gain")
 
-    # draw Cc and Rz
-    side = round_near(mim_side(passives, cc))
-    report.add("miller_capacitor_side", side, "um", f"square MIM for {cc * 1e12:.3f} pF")
+    # size the VBCM diode and the loads it mirrors into
+    diode_current = 2 * STAGE2_REPLICA_FRACTION * stage2_current
+    diode = operating_point(saturation, "tt", "pfet_01v8", BIAS_LENGTH, high, gm_id=STAGE2_LOAD_GM_ID)
+    raw = diode_current / diode["id_per_w"]
+    diode_width = report.add("vbcm_diode_width", round_near(raw, WIDTH_STEP), "um",
+                             f"{diode_current * 1e6:g} uA at gm/ID {STAGE2_LOAD_GM_ID:g}, {raw:.2f} um")
+    report.add("stage2_load_width", diode_width * stage2_current / 2 / diode_current, "um",
+               "two halves, each carrying half of stage 2")
+    design["vbcm_density"] = diode_current / diode_width
+    design["stage2_density"] = stage2_current / stage2_width
+    stage2 = operating_point(saturation, "tt", "nfet_01v8", STAGE2_LENGTH, high, id_per_w=design["stage2_density"])
+    gm2 = stage2["gm_id"] * stage2_current
+    report.add("stage2_transconductance", gm2 * 1e3, "mS", "at the drawn width")
+    report.add("stage1_output_level", stage2["vgs"], "V", "X1, the Vgs that gives stage 2 its current")
+
+    # size tail sense halves as replicas of stage 2
+    sense_current = (2 * pair_current - LOAD_RATIO * BIAS_CURRENT) / 2
+    sense_rows = curve(saturation, "tt", "nfet_01v8", TAIL_SENSE_LENGTH, low)
+    sense = interpolate(sense_rows, "vgs", stage2["vgs"])
+    design["sense_density"] = sense["id_per_w"]
+    report.add("tail_sense_current", sense_current * 1e6, "uA", "each half, the tail less its fixed half")
+    report.add("tail_sense_width", round_near(sense_current / sense["id_per_w"], 0.1), "um",
+               f"at X1 with Vds {low:g} V against the stage 2 Vds {high:g} V")
+    report.add("tail_sense_length", TAIL_SENSE_LENGTH, "um", "stage 2 length")
+
+    # size the VBCM replicas the same way, their drains near VBCM
+    replica_current = STAGE2_REPLICA_FRACTION * stage2_current
+    report.add("stage2_replica_width", round_near(replica_current / sense["id_per_w"], 0.1), "um",
+               f"{replica_current * 1e6:g} uA at X1 with Vds {low:g} V")
+
+    # size the nfet cascode at the stack's midpoint
+    middle = stack(saturation, "tt", NOMINAL_VDD, design)["middle"]
+    cascode = operating_point(saturation, "tt", "nfet_01v8", CASCODE_LENGTH, low, gm_id=CASCODE_GM_ID, vsb=middle)
+    raw = pair_current / cascode["id_per_w"]
+    cascode_width = report.add("cascode_width", round_near(raw, WIDTH_STEP), "um",
+                               f"gm/ID {CASCODE_GM_ID:g}, source at {middle:.2f} V, {raw:.2f} um")
+    design["cascode_density"] = pair_current / cascode_width
+    report.add("cascode_replica_width", round_near(cascode_width * BIAS_CURRENT / pair_current, 0.1), "um",
+               "VBCN diode at the cascode's density")
+
+    # place the compensation
+    report.section("compensation and loop")
+    sampling = SAMPLING_UNITS * SAMPLING_UNIT
+    beta = sampling / (sampling + cin + TOP_PLATE_PARASITIC)
+    report.add("feedback_factor", beta, "", "Cs/(Cs + Cin + Ctop) in hold")
+    series = sampling * (cin + TOP_PLATE_PARASITIC) / (sampling + cin + TOP_PLATE_PARASITIC)
+    load = OUTPUT_LOAD + series + SENSE_CAPACITANCE
+    report.add("output_load", load * 1e12, "pF", "1 pF + Cs in series with Cin + Ctop + sense")
+    report.add("miller_capacitance", MILLER_CAPACITANCE * 1e12, "pF", "stage 1 noise and loop bandwidth, checked below")
+    side = report.add("miller_capacitor_side", round_near(mim_side(passives, MILLER_CAPACITANCE), SIDE_STEP), "um",
+                      "square MIM")
     report.add("miller_capacitor_drawn", mim_value(passives, side) * 1e12, "pF", "kit value at the rounded side")
-    nulling = round_near((1 + load_capacitance / cc) / gm2, NULLING_RESISTOR_STEP)
+    bandwidth = beta * gm1 / (2 * math.pi * MILLER_CAPACITANCE)
+    report.add("closed_loop_bandwidth", bandwidth / 1e6, "MHz", "beta*gm1/(2*pi*Cc), tt")
+    report.check("closed_loop_bandwidth", bandwidth / 1e6, CLOSED_LOOP_BANDWIDTH / 1e6,
+                 bandwidth >= CLOSED_LOOP_BANDWIDTH, "MHz")
+    pole = gm2 / (2 * math.pi * load)
+    report.add("second_pole", pole / 1e6, "MHz", "gm2/(2*pi*C_L)")
+    report.add("pole_ratio", pole / bandwidth, "", "second pole over beta*GBW")
+    report.check("pole_ratio", pole / bandwidth, POLE_RATIO_MIN, pole / bandwidth >= POLE_RATIO_MIN, "")
+    nulling = (1 + load / MILLER_CAPACITANCE) / gm2
     report.add("nulling_resistance", nulling, "ohm", "(1 + C_L/Cc)/gm2, zero on the second pole")
-    report.add("nulling_resistor_width", RESISTOR_WIDTH, "um", NULLING_RESISTOR_DEVICE)
-    report.add("nulling_resistor_length", round_near(resistor_length(passives, NULLING_RESISTOR_DEVICE, nulling)),
-               "um", "from the kit's R(l) at tt")
+    raw = resistor_length(passives, NULLING_RESISTOR_DEVICE, RESISTOR_WIDTH, nulling)
+    report.add("nulling_resistor_length", round_near(raw, RESISTOR_LENGTH_STEP), "um",
+               f"{NULLING_RESISTOR_DEVICE}, {raw:.2f} um")
 
-    # estimate DC gain
-    gds = {name: point["gm_id"] / point["gm_gds"] for name, point in
-           (("pair", pair["input_point"]), ("cascode", cascode), ("pcascode", pcascode), ("load", load),
-            ("stage2", stage2), ("sink", sink))}
-    output_conductance = (gds["pair"] * gds["cascode"] / CASCODE_GM_ID
-                          + gds["load"] * gds["pcascode"] / CASCODE_GM_ID)
-    gain1 = pair["input_gm_id"] / output_conductance
-    gain2 = STAGE2_GM_ID / (gds["stage2"] + gds["sink"])
-    report.add("dc_gain_estimate", 20 * math.log10(gain1 * gain2), "dB", "tt, cascoded stage 1 times stage 2")
-
-    # check slew
-    slew1 = tail_current / cc
-    slew2 = stage2_current / load_capacitance
-    report.add("slew_stage1", slew1 / 1e6, "V/us", "tail current / Cc")
-    report.add("slew_stage2", slew2 / 1e6, "V/us", "stage 2 current / C_L")
-    report.check("slew_stage1", slew1 / 1e6, SLEW_MIN / 1e6, slew1 >= SLEW_MIN, "V/us")
-    report.check("slew_stage2", slew2 / 1e6, SLEW_MIN / 1e6, slew2 >= SLEW_MIN, "V/us")
-
-    # check headroom at ss 0 C
-    stack = headroom(saturation, design)
-    report.add("input_source_ss", stack["input_source"], "V", f"{INPUT_COMMON_MODE:g} V less Vgs1 at ss 0 C")
-    report.add("stage1_output_ss", stack["stage1_output"], "V", f"{HEADROOM_VDD:g} V less |Vgs9| at ss 0 C")
-    print(f"stage 1 stack at ss 0 C, {HEADROOM_VDD:g} V, input common mode {INPUT_COMMON_MODE:g} V:", flush=True)
-    print(f"    {'device':<18} {'Vds':>7} {'Vdsat':>7} {'margin':>7}", flush=True)
-    for name, vds, vdsat in stack["stack"]:
-        margin = vds - vdsat
-        flag = "" if margin >= HEADROOM_MARGIN else "   <-- SHORTFALL"
-        print(f"    {name:<18} {vds:7.3f} {vdsat:7.3f} {margin:7.3f}{flag}", flush=True)
-        report.check(f"headroom {name}", margin * 1e3, HEADROOM_MARGIN * 1e3, margin >= HEADROOM_MARGIN, "mV")
-
-    # Scale gm with the bias resistor and Cc with the MIM corner to estimate ss 85 C.
-    bias = bias_resistor(saturation, passives, report)
-    hot_gm = gm1 * resistor_value(passives, BIAS_RESISTOR_DEVICE, bias, "tt", 27.0) \
-        / resistor_value(passives, BIAS_RESISTOR_DEVICE, bias, "hh", 85.0)
-    hot_cc = cc * mim_value(passives, side, "hh", 85.0) / mim_value(passives, side, "tt", 27.0)
-    hot_bandwidth = beta * hot_gm / (2 * math.pi * hot_cc)
-    report.add("closed_loop_bandwidth_hot", hot_bandwidth / 1e6, "MHz",
-               "ss 85 C estimate, gm tracking the bias resistor")
+    # estimate ss 85 C bandwidth, gm tracking the bias resistor
+    bias_length = report.quantities["bias_resistor_length"]["value"]
+    hot = resistor_value(passives, "res_high_po", RESISTOR_WIDTH, bias_length) \
+        / resistor_value(passives, "res_high_po", RESISTOR_WIDTH, bias_length, "hh", 85.0)
+    hot_bandwidth = bandwidth * hot
+    report.add("closed_loop_bandwidth_hot", hot_bandwidth / 1e6, "MHz", "ss 85 C, gm scaled by R(tt)/R(hh 85 C)")
     report.check("closed_loop_bandwidth_hot", hot_bandwidth / 1e6, HOT_BANDWIDTH_MIN / 1e6,
                  hot_bandwidth >= HOT_BANDWIDTH_MIN, "MHz")
 
-    # size switches
-    switches(triode, delay, passives, report)
+    # estimate DC gain
+    def conductance(point, current):
+        return point["gm_id"] * current / point["gm_gds"]
 
-    # size trim reference
-    unit = TRIM_STEP * beta * gm1 / 2
-    report.add("trim_unit_current", unit * 1e9, "nA", "step*beta*gm1/2")
-    unit_resistance = COMMON_MODE / (TRIM_REFERENCE_UNITS * unit)
-    length = round_near(resistor_length(passives, TRIM_RESISTOR_DEVICE, unit_resistance))
-    report.add("trim_resistance", unit_resistance / 1e3, "kohm", f"VCM/(N_ref*Iu), N_ref = {TRIM_REFERENCE_UNITS}")
-    report.add("trim_resistor_width", RESISTOR_WIDTH, "um", TRIM_RESISTOR_DEVICE)
-    report.add("trim_resistor_length", length, "um", "from the kit's R(l) at tt")
-    drawn = COMMON_MODE / (TRIM_REFERENCE_UNITS * resistor_value(passives, TRIM_RESISTOR_DEVICE, length))
-    step = 2 * drawn / (beta * gm1)
-    report.add("trim_step", step * 1e3, "mV", "at the drawn resistor, tt")
-    report.check("trim_step", step * 1e3, f"{TRIM_STEP_RANGE[0] * 1e3:g} to {TRIM_STEP_RANGE[1] * 1e3:g}",
-                 TRIM_STEP_RANGE[0] <= step <= TRIM_STEP_RANGE[1], "mV")
+    load_point = operating_point(saturation, "tt", "pfet_01v8", BIAS_LENGTH, low, id_per_w=design["load_density"])
+    pcascode_point = operating_point(saturation, "tt", "pfet_01v8", PFET_CASCODE_LENGTH, low,
+                                     id_per_w=design["pfet_cascode_density"])
+    down = conductance(pair, pair_current) * conductance(cascode, pair_current) / (cascode["gm_id"] * pair_current)
+    up = conductance(load_point, pair_current) * conductance(pcascode_point, pair_current) \
+        / (pcascode_point["gm_id"] * pair_current)
+    stage2_load = operating_point(saturation, "tt", "pfet_01v8", BIAS_LENGTH, high, id_per_w=design["vbcm_density"])
+    gain = gm1 / (down + up) * gm2 / (conductance(stage2, stage2_current) + conductance(stage2_load, stage2_current))
+    report.add("dc_gain", 20 * math.log10(gain), "dB", "tt, cascoded stage 1 times stage 2")
 
+    # check slew
+    slew1, slew2 = slew_rates(2 * pair_current, stage2_current, MILLER_CAPACITANCE, load)
+    report.add("slew_stage1", slew1 / 1e6, "V/us", "tail current/Cc, differential")
+    report.add("slew_stage2", slew2 / 1e6, "V/us", "2 x load current/(C_L + Cc), differential")
+    report.check("slew_stage1", slew1 / 1e6, SLEW_MIN / 1e6, slew1 >= SLEW_MIN, "V/us")
+    report.check("slew_stage2", slew2 / 1e6, SLEW_MIN / 1e6, slew2 >= SLEW_MIN, "V/us")
 
-def bias_resistor(saturation, passives, report):
-    corner = "tt"
-    vds = vds_sets(saturation, corner, "nfet_01v8")[-1]
-    unit = operating_point(saturation, corner, "nfet_01v8", BIAS_LENGTH, vds, gm_id=BIAS_GM_ID)
-    width = BIAS_CURRENT / unit["id_per_w"]
-    density = unit["id_per_w"] / BIAS_RATIO
-    resistance = 0.0
-    for _ in range(30):
-        wide = operating_point(saturation, corner, "nfet_01v8", BIAS_LENGTH, vds, id_per_w=density,
-                               vsb=BIAS_CURRENT * resistance)
-        updated = (unit["vgs"] - wide["vgs"]) / BIAS_CURRENT
-        if abs(updated - resistance) < 1e-3:
-            break
-        resistance = updated
-    else:
-        raise SizingError("bias resistor did not converge")
-    report.add("bias_unit_width", round_near(width), "um", f"{BIAS_CURRENT * 1e6:g} uA at gm/ID {BIAS_GM_ID:g}, the wide side is {BIAS_RATIO:g} of these")
-    report.add("bias_resistance", resistance / 1e3, "kohm", f"(Vgs1 - Vgs{BIAS_RATIO:g})/I, with body effect")
-    report.add("bias_resistor_width", RESISTOR_WIDTH, "um", BIAS_RESISTOR_DEVICE)
-    length = round_near(resistor_length(passives, BIAS_RESISTOR_DEVICE, resistance))
-    report.add("bias_resistor_length", length, "um", "from the kit's R(l) at tt")
-    _, slope = resistor_fit(passives, BIAS_RESISTOR_DEVICE, "tt", 27.0)
-    report.add("high_po_sheet", slope, "ohm/um", "kit R(l) slope at w = 1 um, tt 27 C")
-    return length
+    # check noise at 85 C
+    report.section("noise at 85 C")
+    report.add("sampling_unit_side", round_near(mim_side(passives, SAMPLING_UNIT), SIDE_STEP), "um",
+               f"{SAMPLING_UNIT * 1e15:g} fF unit, {SAMPLING_UNITS} a side")
+    ktc = sampled_noise(beta, sampling, NOISE_TEMPERATURE)
+    report.add("sampled_ktc_noise", math.sqrt(ktc) * 1e6, "uV", "2kT/(beta*Cs)")
+    quantization = (FULL_SCALE / 2 ** RESOLUTION_BITS) ** 2 / 12
+    report.check("sampled_ktc_noise", math.sqrt(ktc) * 1e6, f"{math.sqrt(quantization) * 1e6:.0f}",
+                 ktc <= quantization, "uV")
+    excess1 = 1 + load_point["gm_id"] / pair["gm_id"]
+    excess2 = 1 + stage2_load["gm_id"] / stage2["gm_id"]
+    noise1 = stage1_noise(beta, MILLER_CAPACITANCE, excess1, NOISE_TEMPERATURE)
+    noise2 = stage2_noise(load, excess2, NOISE_TEMPERATURE)
+    report.add("stage1_noise", math.sqrt(noise1) * 1e6, "uV", f"2kT*nf/(beta*Cc), nf = 1 + gm7/gm1 = {excess1:.2f}")
+    report.add("stage2_noise", math.sqrt(noise2) * 1e6, "uV", f"2kT*n2/C_L, n2 = 1 + gm11/gm9 = {excess2:.2f}")
+    total = ktc + noise1 + noise2
+    ratio = 10 * math.log10(FULL_SCALE_POWER / total)
+    report.add("snr_estimate", ratio, "dB", "thermal only, no 1/f noise")
+    report.check("snr_estimate", ratio, SNR_MIN, ratio >= SNR_MIN, "dB")
 
+    # check the stage 1 stack at ss 0 C
+    report.section("stage 1 stack")
+    levels = stack(saturation, "ss", SWITCH_VDD, design)
+    print(f"ss 0 C, {SWITCH_VDD:g} V, VTP {TOP_PLATE_LEVEL:g} V, tail {levels['tail']:.3f} V, "
+          f"X1 {levels['output']:.3f} V", flush=True)
+    print(f"    {'device':<18} {'Vds':>7} {'Vdsat':>7} {'margin':>7}", flush=True)
+    for name, vds, vdsat in levels["devices"]:
+        margin = vds - vdsat
+        flag = "" if margin >= HEADROOM_MARGIN else "   MISS"
+        print(f"    {name:<18} {vds:7.3f} {vdsat:7.3f} {margin:7.3f}{flag}", flush=True)
+        report.check(f"headroom {name}", margin * 1e3, HEADROOM_MARGIN * 1e3, margin >= HEADROOM_MARGIN, "mV")
 
-def switches(triode, delay, passives, report):
-    corner, vdd = "ss", SWITCH_VDD
-
-    # size bootstrapped input switch
-    gate = BOOTSTRAP_VGS_FRACTION * vdd
-    point = triode_point(triode, corner, "nfet_01v8", gate, 0.0)
-    count, width = fingers(1.0 / (point["conductance"] * INPUT_SWITCH_RON))
-    report.add("input_switch_width", width, "um", f"Ron <= {INPUT_SWITCH_RON:g} ohm at Vgs {gate:.2f} V")
-    report.add("input_switch_length", SWITCH_LENGTH, "um", "")
-    report.add("input_switch_fingers", count, "", "")
-    report.add("input_switch_ron", 1.0 / (point["conductance"] * width), "ohm", "ss 0 C")
-    gate_load = width * point["cgg_per_w"] + BOOTSTRAP_WIRING
-    bootstrap = BOOTSTRAP_RATIO * gate_load
-    report.add("bootstrap_capacitance", bootstrap * 1e12, "pF", f"{BOOTSTRAP_RATIO:g} x (Cg + wiring)")
-    report.add("bootstrap_capacitor_side", round_up(mim_side(passives, bootstrap)), "um", "square MIM")
-
-    # size top-plate switch
-    gate = vdd - INPUT_COMMON_MODE
-    point = triode_point(triode, corner, "nfet_01v8_lvt", gate, 0.0)
-    count, top_width = fingers(1.0 / (point["conductance"] * TOP_PLATE_SWITCH_RON))
-    report.add("top_plate_switch_width", top_width, "um", f"Ron <= {TOP_PLATE_SWITCH_RON:g} ohm at Vgs {gate:.2f} V")
-    report.add("top_plate_switch_length", SWITCH_LENGTH, "um", "")
-    report.add("top_plate_switch_fingers", count, "", "")
-    report.add("top_plate_switch_ron", 1.0 / (point["conductance"] * top_width), "ohm", "ss 0 C")
-    top_load = 2 * top_width * point["cgg_per_w"]
-    junction = top_width * triode_point(triode, corner, "nfet_01v8_lvt", 0.0, 0.0)["cjd_per_w"]
-    report.add("top_plate_switch_junction", junction * 1e15, "fF",
-               f"drain junction alone at ad = 0.29*W, against the {TOP_PLATE_PARASITIC * 1e12:g} pF top-plate estimate")
-
-    # size flip and reset gates
-    low, high = FLIP_RANGE
-    voltages = [low + (high - low) * index / 50 for index in range(51)]
-    groups = {"input_switch": 2 * gate_load, "top_plate_switch": top_load}
-    for key, points, limit, sides in (("flip", voltages, FLIP_SWITCH_RON, 2),
-                                      ("reset", [RESET_VOLTAGE], FLIP_SWITCH_RON, 1)):
-        wn, wp, _ = size_transmission_gate(triode, corner, vdd, points, limit)
-        count_n, wn = fingers(wn)
-        count_p, wp = fingers(wp)
-        where, worst = worst_over(lambda v: transmission_gate_ron(triode, corner, vdd, wn, wp, v), points)
-        report.add(f"{key}_nfet_width", wn, "um", f"worst Ron <= {limit:g} ohm, least gate capacitance")
-        report.add(f"{key}_nfet_length", SWITCH_LENGTH, "um", "")
-        report.add(f"{key}_nfet_fingers", count_n, "", "")
-        report.add(f"{key}_pfet_width", wp, "um", "")
-        report.add(f"{key}_pfet_length", SWITCH_LENGTH, "um", "")
-        report.add(f"{key}_pfet_fingers", count_p, "", "")
-        report.add(f"{key}_switch_ron", worst, "ohm", f"ss 0 C, worst at {where:.2f} V")
-        groups[f"{key}_nfet"] = sides * wn * triode_point(triode, corner, "nfet_01v8_lvt", vdd, 0.0)["cgg_per_w"]
-        groups[f"{key}_pfet"] = sides * wp * triode_point(triode, corner, "pfet_01v8", vdd, 0.0)["cgg_per_w"]
-
-    # pick clock buffers
-    first = min(row["wn_um"] for row in delay)
-    for group, load in groups.items():
-        final, fall = smallest_inverter(delay, corner, load, CLOCK_FALL_MAX)
-        report.add(f"clock_{group}_load", load * 1e15, "fF", "gate capacitance on the phase, both sides")
-        if final is None:
-            report.add(f"clock_{group}_fall", fall * 1e12, "ps", "largest table inverter")
-            report.check(f"clock_{group}_fall", fall * 1e12, CLOCK_FALL_MAX * 1e12, False, "ps")
-            continue
-        stages, fanout = chain_stages(final / first)
-        report.add(f"clock_{group}_final_nfet", final, "um", f"fall {fall * 1e12:.0f} ps, pfet twice as wide")
-        report.add(f"clock_{group}_stages", stages, "", f"from the {first:g} um inverter, fan-out {fanout:.2f}")
-        report.add(f"clock_{group}_final_fanout", load / inverter_input(delay, corner, final), "",
-                   "switch load over the final inverter's input")
-        report.check(f"clock_{group}_fall", fall * 1e12, CLOCK_FALL_MAX * 1e12, fall < CLOCK_FALL_MAX, "ps")
+    design["stage1_output_ss"] = levels["output"]
+    switches(saturation, triode, passives, report, design, load)
+    trim(passives, report, sigma)
 
 
-def chain_stages(ratio, target=CLOCK_FANOUT):
-    """Stage count whose per-stage fan-out is nearest the target on a log scale."""
-    if ratio <= 1.0:
-        return 1, 1.0
-    ideal = math.log(ratio) / math.log(target)
-    best = None
-    for steps in sorted({max(1, math.floor(ideal)), max(1, math.ceil(ideal))}):
-        fanout = ratio ** (1 / steps)
-        if best is None or abs(math.log(fanout / target)) < abs(math.log(best[1] / target)):
-            best = (steps + 1, fanout)
-    return best
+def switches(saturation, triode, passives, report, design, load):
+    vdd = SWITCH_VDD
+    report.section("switches at ss 0 C")
+    report.add("switch_length", SWITCH_LENGTH, "um", "minimum, least Ron per gate capacitance")
+
+    # size bootstrapped switches, body at the source
+    boosted = BOOTSTRAP_VGS_FRACTION * vdd
+    rons = []
+    for key, target, name in (("input", INPUT_SWITCH_RON, "input XBOOTP/N"),
+                              ("flip", FLIP_SWITCH_RON, "flip XFLIPP/N")):
+        raw = 1.0 / (triode_point(triode, "ss", "nfet_01v8", boosted, 0.0)["conductance"] * target)
+        width = report.add(f"{key}_switch_width", round_up(raw, SWITCH_WIDTH_STEP), "um",
+                           f"Ron <= {target:g} ohm at Vgs {boosted:.2f} V, {raw:.2f} um")
+        branch = report.add(f"{key}_branch_width", round_near(BOOST_BRANCH_RATIO * width, BRANCH_STEP), "um",
+                            f"{BOOST_BRANCH_RATIO:g} x the main switch")
+        gate = triode_point(triode, "ss", "nfet_01v8", boosted, 0.0)["cgg_per_w"] * (width + branch)
+        boost = gate * BOOTSTRAP_VGS_FRACTION / (1 - BOOTSTRAP_VGS_FRACTION)
+        report.add(f"{key}_boost_side_min", round_near(mim_side(passives, boost), SIDE_STEP), "um",
+                   f"{boost * 1e15:.0f} fF against {gate * 1e15:.0f} fF of gate alone, no wiring or junctions")
+        rons.append((name, width, boosted, 0.0, switch_ron(triode, "nfet_01v8", boosted, 0.0, width), target))
+
+    # size top-plate switches, body at VTP
+    gate = vdd - TOP_PLATE_LEVEL
+    input_ron = rons[0][4]
+    limit = 1 / (2 * math.pi * TRACK_BANDWIDTH_MIN * SAMPLING_UNITS * SAMPLING_UNIT) - input_ron
+    raw = 1.0 / (triode_point(triode, "ss", "nfet_01v8_lvt", gate, 0.0)["conductance"] * limit)
+    width = report.add("top_plate_switch_width", round_up(raw, SWITCH_WIDTH_STEP), "um",
+                       f"Ron <= {limit:.0f} ohm at Vgs {gate:.2f} V for {TRACK_BANDWIDTH_MIN / 1e6:g} MHz, "
+                       f"{raw:.2f} um")
+    rons.append(("top plate XMTP/N", width, gate, 0.0, switch_ron(triode, "nfet_01v8_lvt", gate, 0.0, width), limit))
+
+    # size output reset, body at VSS
+    gate = vdd - COMMON_MODE
+    raw = 1.0 / (triode_point(triode, "ss", "nfet_01v8_lvt", gate, COMMON_MODE)["conductance"] * RESET_SWITCH_RON)
+    width = report.add("reset_switch_width", round_up(raw, SWITCH_WIDTH_STEP), "um",
+                       f"Ron <= {RESET_SWITCH_RON:g} ohm at {COMMON_MODE:g} V, {raw:.2f} um")
+    ron = switch_ron(triode, "nfet_01v8_lvt", gate, COMMON_MODE, width)
+    rons.append(("output reset XMRN", width, gate, COMMON_MODE, ron, RESET_SWITCH_RON))
+    report.add("reset_time_constant", ron * load / 2 * 1e9, "ns", "Ron*C_L/2")
+
+    # take stage 1 reset as drawn
+    width = report.add("stage1_reset_width", STAGE1_RESET_WIDTH, "um", "as drawn")
+    level = design["stage1_output_ss"]
+    rons.append(("stage 1 reset XMXR", width, vdd - level, level,
+                 switch_ron(triode, "nfet_01v8_lvt", vdd - level, level, width), None))
+
+    # size CMFB switches at the worse of VCM and VBCM
+    limit = TRACK_TIME / (CMFB_TIME_CONSTANTS * CMFB_CAPACITOR)
+    report.add("cmfb_capacitor_side", round_near(mim_side(passives, CMFB_CAPACITOR), SIDE_STEP), "um",
+               f"square MIM for {CMFB_CAPACITOR * 1e15:g} fF")
+    diode_vds = vds_sets(saturation, "ss", "pfet_01v8")[-1]
+    vbcm = vdd - operating_point(saturation, "ss", "pfet_01v8", BIAS_LENGTH, diode_vds,
+                                 id_per_w=design["vbcm_density"])["vgs"]
+    level, worst = worst_over(lambda v: 1.0 / triode_point(triode, "ss", "nfet_01v8_lvt", vdd - v, v)["conductance"],
+                              [COMMON_MODE, vbcm])
+    raw = worst / limit
+    width = report.add("cmfb_switch_width", max(LVT_WIDTH_MIN, round_up(raw, 0.01)), "um",
+                       f"Ron <= {limit / 1e3:.0f} kohm at {level:.2f} V needs {raw:.2f} um, "
+                       f"lvt minimum {LVT_WIDTH_MIN:g}")
+    for name, where in (("CMFB XM1/XM3 at VCM", COMMON_MODE), ("CMFB XM2/XM4 at VBCM", vbcm)):
+        rons.append((name, width, vdd - where, where, switch_ron(triode, "nfet_01v8_lvt", vdd - where, where, width),
+                     limit))
+
+    # print every switch
+    print(f"\nRon at ss 0 C, {vdd:g} V:", flush=True)
+    print(f"    {'switch':<22} {'W um':>6} {'Vgs':>6} {'Vsb':>6} {'Ron ohm':>9} {'limit':>9}", flush=True)
+    for name, width, gate, body, ron, target in rons:
+        shown = f"{target:9.0f}" if target is not None else f"{'none':>9}"
+        flag = "" if target is None or ron <= target * (1 + 1e-9) else "   MISS"
+        print(f"    {name:<22} {width:6.2f} {gate:6.3f} {body:6.3f} {ron:9.0f} {shown}{flag}", flush=True)
+        if target is not None:
+            report.check(f"ron {name}", ron, f"{target:.0f}", ron <= target * (1 + 1e-9), "ohm")
+    report.quantities["ron_ss_cold"] = {"value": {row[0]: row[4] for row in rons}, "unit": "ohm",
+                                        "reason": "every switch at ss 0 C"}
+
+
+def trim(passives, report, sigma):
+    report.section("trim")
+    smallest, largest = MEASURED_TRIM_STEPS
+    measured = TRIM_CODES_PER_HALF * smallest
+    verdict = "meets" if measured >= TRIM_RANGE_MIN else "below"
+    report.add("trim_range_measured", measured * 1e3, "mV",
+               f"smallest sample at l = {MEASURED_TRIM_LENGTH:g} um, {verdict} the {TRIM_RANGE_MIN * 1e3:g} mV row")
+
+    # size the unit resistor so the smallest sample still spans the range
+    step = TRIM_RANGE_MIN / TRIM_CODES_PER_HALF
+    raw = trim_length(passives, smallest, step)
+    # Round down, because a longer resistor gives a smaller step and so less range.
+    length = report.add("trim_resistor_length", round_down(raw, RESISTOR_LENGTH_STEP), "um",
+                        f"smallest step {step * 1e3:.3f} mV, scaled from l = {MEASURED_TRIM_LENGTH:g} um, {raw:.2f} um")
+    report.add("trim_resistor_width", TRIM_RESISTOR_WIDTH, "um", "res_high_po")
+    reference = COMMON_MODE / resistor_value(passives, "res_high_po", TRIM_RESISTOR_WIDTH, length)
+    report.add("trim_reference_current", reference * 1e6, "uA", "VCM/R at tt")
+    report.add("trim_unit_current", reference / TRIM_REFERENCE_UNITS * 1e9, "nA",
+               f"over {TRIM_REFERENCE_UNITS} reference units")
+
+    # check range and step over the measured spread
+    low = trim_step(passives, smallest, length)
+    high = trim_step(passives, largest, length)
+    report.add("trim_step", low * 1e3, "mV", f"smallest sample at {length:g} um, largest {high * 1e3:.3f} mV")
+    span = TRIM_CODES_PER_HALF * low
+    report.add("trim_range", span * 1e3, "mV",
+               f"{TRIM_CODES_PER_HALF:g} smallest steps, {span / sigma:.0f} offset sigmas")
+    report.check("trim_range", span * 1e3, TRIM_RANGE_MIN * 1e3, span >= TRIM_RANGE_MIN, "mV")
+    report.check("trim_step", high * 1e3, TRIM_STEP_MAX * 1e3, high <= TRIM_STEP_MAX, "mV")
+    report.add("reference_capacitor_side", round_near(mim_side(passives, REFERENCE_CAPACITOR), SIDE_STEP), "um",
+               f"square MIM for {REFERENCE_CAPACITOR * 1e12:g} pF")
 
 
 def placement(quantities):
@@ -839,11 +905,19 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(json.dumps({"quantities": report.quantities, "checks": report.checks,
                                     "netlist": netlist}, indent=2) + "\n")
+    print("\n[checks]", flush=True)
+    for check in report.checks:
+        status = "pass" if check["pass"] else "MISS"
+        print(f"{status:<5} {check['name']:<34} {check['value']:>10.4g}  limit {check['limit']} {check['unit']}",
+              flush=True)
+    placed = {key for key, _, _, _, _ in PLACEMENT}
+    loose = [key for key, entry in report.quantities.items() if entry["unit"] == "um" and key not in placed]
+    print("\ncomputed but placed in no netlist: " + ", ".join(loose), flush=True)
     failed = [check["name"] for check in report.checks if not check["pass"]]
-    print(f"wrote {args.out}: {len(netlist)} netlist values, "
-          f"{len(report.checks) - len(failed)} checks passed, {len(failed)} failed", flush=True)
+    print(f"\nwrote {args.out}: {len(netlist)} netlist values, "
+          f"{len(report.checks) - len(failed)} checks passed, {len(failed)} missed", flush=True)
     if failed:
-        print("FAILED CHECKS: " + ", ".join(failed), flush=True)
+        print("MISSED CHECKS: " + ", ".join(failed), flush=True)
         return 1
     return 0
 

@@ -22,7 +22,7 @@ DEVICES = {
 LENGTHS = [0.15, 0.3, 0.5, 1.0, 2.0]
 WIDTH = 5.0
 VGS_STEP = 0.01
-BODY_BIASES = {"nfet_01v8": [0.0, 0.3, 0.6]}
+BODY_BIASES = {"nfet_01v8": [0.0, 0.3, 0.6], "nfet_01v8_lvt": [0.0, 0.3, 0.6], "pfet_01v8": [0.0, 0.3]}
 
 SWITCH_LENGTH = 0.15
 SWITCH_VDS = 0.01
@@ -30,15 +30,9 @@ SWITCH_VGS_STEP = 0.05
 SWITCH_VSB_MAX = 1.2
 SWITCH_VSB_STEP = 0.1
 
-INVERTER_SIZES = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
-INVERTER_RATIO = 2.0
-INVERTER_FANOUT = 4
-# Two loads, so a drive resistance can be fitted for each size
-INVERTER_LOADS_FF = [100.0, 400.0]
-CLOCK_PERIOD_NS = 10.0
-
 RESISTOR_LENGTHS = [1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0]
-RESISTOR_WIDTH = 1.0
+# Resistor sets: result prefix, kit device, width
+RESISTORS = [("rh", "res_high_po", 1.0), ("rn", "res_high_po", 0.35), ("rg", "res_generic_po", 1.0)]
 MIM_SIDES = [5.0, 10.0, 20.0, 30.0]
 
 # Corner decks: name, kit section, temperatures, supply, contents
@@ -83,20 +77,10 @@ def switch_points():
     return points
 
 
-def inverter_points():
-    points = []
-    for size in INVERTER_SIZES:
-        for load in INVERTER_LOADS_FF:
-            points.append({"wn": size, "wp": size * INVERTER_RATIO, "load_ff": load,
-                           "tag": f"{len(points)}"})
-    return points
-
-
 def device_netlist(corner, lines, control):
     vdd = corner["vdd"]
     sat = saturation_points(vdd)
     tri = switch_points()
-    inv = inverter_points()
 
     # add saturation devices
     lines.append("vgs gsat 0 0")
@@ -121,29 +105,6 @@ def device_netlist(corner, lines, control):
         lines.append(mos_line(point["instance"], f"d_{tag}", "gtri" if n else "gtrin", "0",
                               "btrin" if n else "sbtri", point["model"], WIDTH, SWITCH_LENGTH))
 
-    # add inverter chains
-    lines.append(".subckt clkinv a y vdd wn=1 wp=2")
-    lines.append("XN y a 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} "
-                 "pd={2*(wn+0.29)} ps={2*(wn+0.29)}")
-    lines.append("XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} "
-                 "pd={2*(wp+0.29)} ps={2*(wp+0.29)}")
-    lines.append(".ends clkinv")
-    lines.append(f"vddinv vinv 0 {vdd}")
-    half = CLOCK_PERIOD_NS / 2
-    lines.append(f"vclk clk 0 pulse(0 {vdd} 0.5n 100p 100p {half - 0.1}n {CLOCK_PERIOD_NS}n)")
-    for point in inv:
-        tag = point["tag"]
-        size = f"wn={point['wn']:g} wp={point['wp']:g}"
-        lines.append(f"Xdrv{tag} clk a{tag} vinv clkinv {size}")
-        # Load the driver with three dummies, so the input edge is a fan-out-of-4 edge.
-        for dummy in range(INVERTER_FANOUT - 1):
-            lines.append(f"Xpre{tag}_{dummy} a{tag} pz{tag}_{dummy} vinv clkinv {size}")
-        lines.append(f"Xdut{tag} a{tag} y{tag} vinv clkinv {size}")
-        lines.append(f"vm{tag} y{tag} yl{tag} 0")
-        lines.append(f"cx{tag} y{tag} 0 {point['load_ff']:g}f")
-        for load in range(INVERTER_FANOUT):
-            lines.append(f"Xfo{tag}_{load} yl{tag} z{tag}_{load} vinv clkinv {size}")
-
     # sweep and measure
     vectors = ["v(gsat)"]
     for point in sat:
@@ -161,44 +122,29 @@ def device_netlist(corner, lines, control):
     control.append(f"dc vgtri 0 1.8 {SWITCH_VGS_STEP} vsbtri 0 {SWITCH_VSB_MAX} {SWITCH_VSB_STEP}")
     control.append("wrdata {out}/tri_" + corner["name"] + ".dat " + " ".join(vectors))
 
-    vectors = ["v(clk)"]
-    for point in inv:
-        tag = point["tag"]
-        vectors += [f"v(a{tag})", f"v(y{tag})", f"i(vm{tag})"]
-    control.append("save " + " ".join(vectors))
-    start = CLOCK_PERIOD_NS + 0.5
-    control.append(f"tran 2p {2 * CLOCK_PERIOD_NS + 1}n")
-    for point in inv:
-        tag = point["tag"]
-        mid = vdd / 2
-        control.append(f"meas tran tf{tag} trig v(a{tag}) val={mid} rise=2 targ v(y{tag}) val={mid} fall=2")
-        control.append(f"meas tran tr{tag} trig v(a{tag}) val={mid} fall=2 targ v(y{tag}) val={mid} rise=2")
-        control.append(f"meas tran q{tag} integ i(vm{tag}) from={start - 0.1}n to={start + half - 0.2}n")
-        for key in ("tf", "tr", "q"):
-            control.append(f"echo RESULT {key}{tag} $&{key}{tag}")
-
 
 def passive_netlist(lines):
-    for index, length in enumerate(RESISTOR_LENGTHS):
-        lines.append(f"vrh{index} rh{index} 0 0.1")
-        lines.append(f"XRH{index} rh{index} 0 0 sky130_fd_pr__res_high_po w={RESISTOR_WIDTH:g} l={length:g}")
-        lines.append(f"vrg{index} rg{index} 0 0.1")
-        lines.append(f"XRG{index} rg{index} 0 sky130_fd_pr__res_generic_po w={RESISTOR_WIDTH:g} l={length:g}")
+    for prefix, device, width in RESISTORS:
+        # res_high_po has a body terminal, res_generic_po has none
+        body = " 0" if device == "res_high_po" else ""
+        for index, length in enumerate(RESISTOR_LENGTHS):
+            lines.append(f"v{prefix}{index} {prefix}{index} 0 0.1")
+            lines.append(f"X{prefix.upper()}{index} {prefix}{index} 0{body} sky130_fd_pr__{device} "
+                         f"w={width:g} l={length:g}")
     for index, side in enumerate(MIM_SIDES):
         lines.append(f"XC{index} cm{index} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}")
         lines.append(f"vc{index} cm{index} 0 0")
 
 
 def passive_control(control, temperature):
-    saved = [f"i(vrh{index})" for index in range(len(RESISTOR_LENGTHS))]
-    saved += [f"i(vrg{index})" for index in range(len(RESISTOR_LENGTHS))]
+    saved = [f"i(v{prefix}{index})" for prefix, _, _ in RESISTORS for index in range(len(RESISTOR_LENGTHS))]
     control.append(f"option temp={temperature:g}")
     control.append("save " + " ".join(saved))
     control.append("op")
     key = f"{temperature:g}"
-    for index in range(len(RESISTOR_LENGTHS)):
-        control.append(f"echo RESULT rh{index}_{key} $&i(vrh{index})")
-        control.append(f"echo RESULT rg{index}_{key} $&i(vrg{index})")
+    for prefix, _, _ in RESISTORS:
+        for index in range(len(RESISTOR_LENGTHS)):
+            control.append(f"echo RESULT {prefix}{index}_{key} $&i(v{prefix}{index})")
     for index in range(len(MIM_SIDES)):
         control.append(f"echo RESULT cm{index}_{key} $&@c.xc{index}.c1[capacitance]")
 
@@ -321,36 +267,17 @@ def triode_rows(corner, out):
     return rows
 
 
-def delay_rows(corner, results):
-    rows = []
-    for point in inverter_points():
-        tag = point["tag"]
-        for key in ("tf", "tr", "q"):
-            if f"{key}{tag}" not in results:
-                sys.exit(f"{corner['name']}: measurement {key}{tag} missing")
-        fall, rise, charge = results[f"tf{tag}"], results[f"tr{tag}"], results[f"q{tag}"]
-        if fall <= 0 or rise <= 0 or charge <= 0:
-            sys.exit(f"{corner['name']}: non-positive delay or charge for inverter {tag}")
-        rows.append({
-            "corner": corner["name"], "temp_c": corner["temps"][0], "vdd": corner["vdd"],
-            "wn_um": point["wn"], "wp_um": point["wp"], "l_um": 0.15, "fanout": INVERTER_FANOUT,
-            "load_ff": point["load_ff"], "tf_ps": fall * 1e12, "tr_ps": rise * 1e12,
-            "cin_ff": charge / (INVERTER_FANOUT * corner["vdd"]) * 1e15,
-        })
-    return rows
-
-
 def passive_rows(corner, results):
     rows = []
     for temperature in corner["temps"]:
         key = f"{temperature:g}"
-        for index, length in enumerate(RESISTOR_LENGTHS):
-            for prefix, device in (("rh", "res_high_po"), ("rg", "res_generic_po")):
+        for prefix, device, width in RESISTORS:
+            for index, length in enumerate(RESISTOR_LENGTHS):
                 current = abs(results.get(f"{prefix}{index}_{key}", 0.0))
                 if current <= 0.0:
-                    sys.exit(f"{corner['name']}: no current through {device} l={length:g} at {key} C")
+                    sys.exit(f"{corner['name']}: no current through {device} w={width:g} l={length:g} at {key} C")
                 rows.append({"corner": corner["name"], "temp_c": temperature, "device": device,
-                             "w_um": RESISTOR_WIDTH, "l_um": length, "value": 0.1 / current, "unit": "ohm"})
+                             "w_um": width, "l_um": length, "value": 0.1 / current, "unit": "ohm"})
         for index, side in enumerate(MIM_SIDES):
             value = results.get(f"cm{index}_{key}", 0.0)
             if value <= 0.0:
@@ -392,17 +319,15 @@ def main():
         runs = list(pool.map(run_deck, decks))
 
     # collect tables
-    saturation, triode, delay, passive = [], [], [], []
+    saturation, triode, passive = [], [], []
     for corner, (deck, returncode, log) in zip(CORNERS, runs):
         results = check_log(log, returncode)
         if corner["devices"]:
             saturation += saturation_rows(corner, work)
             triode += triode_rows(corner, work)
-            delay += delay_rows(corner, results)
         passive += passive_rows(corner, results)
     write_csv(out / "saturation.csv", saturation)
     write_csv(out / "triode.csv", triode)
-    write_csv(out / "delay.csv", delay)
     write_csv(out / "passives.csv", passive)
     print(f"tables done in {time.monotonic() - begin:.1f} s", flush=True)
 

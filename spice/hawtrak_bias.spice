@@ -1,5 +1,5 @@
 * Hawtrak bias
-.subckt hawtrak_bias VBN VBP VBCN VBCP VBCM VBT VTP VDD VSS
+.subckt hawtrak_bias VBN VBP VBCN VBCP VBT VTP VDD VSS
 
 * constant-gm core, 1:4, 20 uA a branch
 XMB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -9,9 +9,11 @@ XMB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 XMB4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up: SU stays high until VBN conducts, and meanwhile pulls current through the core
-XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 VBP SU VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The injector is weak and the sensing nfet wide, so SU falls well below the
+* running VBN at ss_cold; a strong injector held VBP at VBN there.
+XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3 VBP SU VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VBCP: pfet diode less 0.3 V across RP
 XMP1 NP1 NP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -28,10 +30,6 @@ XMP3 VTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 XMN3 VTP VTP NT VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XRT NT VSS VSS sky130_fd_pr__res_high_po w=1 l=40
 XCVTP VTP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* VBCM: replica of the stage 2 load
-XMP4 VBCM VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN4 VBCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBT for the trim reference amplifier, 5 uA
 XMP5 VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

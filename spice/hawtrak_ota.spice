@@ -26,8 +26,12 @@ XM2B TAIL X1B VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.09 as=2.09 pd=15.
 XM9A OUTP X1A VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.6 ps=60.6
 XM9B OUTN X1B VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
-* stage 2 loads: fixed half on VBCM, other half on the CMFB output;
-* long and narrow to keep their gm, and so their noise, low
+* stage 2 loads: fixed half on VBCM, other half on the CMFB output
+* VBCM comes from a replica of stage 2 driven by both stage 1 outputs, so the
+* loads carry what the nfets draw at any corner and the CMFB only trims it.
+XM9RA VBCM X1A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9RB VBCM X1B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11R VBCM VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM11A OUTP VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 XM11B OUTN VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 XM13A OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
@@ -36,7 +40,7 @@ XM13B OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps
 * stage 1 reset in track
 * The OTA is open loop in track with its inputs both at VTP, so stage 1 would
 * rail on its own offset and stage 2 would overpower the output reset switch.
-XMXR X1A Q1 X1B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXR X1A Q1 X1B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation with nulling resistors
 XRZA X1A ZA sky130_fd_pr__res_generic_po w=1 l=12

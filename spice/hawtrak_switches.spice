@@ -19,8 +19,8 @@ XI5 P1F Q1 VDD VSS hawtrak_clkinv wn=2
 XI6 Q1 Q1B VDD VSS hawtrak_clkinv wn=1
 
 * P1E to the top-plate switches; its edge is the sampling instant
-XI7 P1E P1ED VDD VSS hawtrak_clkinv wn=1
-XI8 P1ED E VDD VSS hawtrak_clkinv wn=3
+XI7 P1E P1ED VDD VSS hawtrak_clkinv wn=2
+XI8 P1ED E VDD VSS hawtrak_clkinv wn=8
 
 * P2 to the flip bootstraps and the CMFB
 XI9 P2 P2D VDD VSS hawtrak_clkinv wn=1
@@ -28,22 +28,25 @@ XI10 P2D Q2 VDD VSS hawtrak_clkinv wn=2
 XI11 Q2 Q2B VDD VSS hawtrak_clkinv wn=2
 
 * top plates to VTP, lvt in a p-well tied to VTP
-XMTP TOPP E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTN TOPN E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDTW VTP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12 perim=40e-6
+* Only 0.6 V of gate drive is left at ss_hot, so the switches are wide: at 10 um
+* the track time constant left 0.7% of a full-scale step on the plates.
+XMTP TOPP E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMTN TOPN E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XDTW VTP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300e-12 perim=140e-6
 XDTD VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=100e-12 perim=44e-6
 
 * flip switches, bootstrapped from the output side (no plain device passes 1.15 V at ss_cold)
 XFLIPP OUTP BOTP Q2 Q2B VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=10.0
 XFLIPN OUTN BOTN Q2 Q2B VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=10.0
 
-* output reset in track
+* output reset in track, lvt transmission gate
 XMRN OUTP Q1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP OUTP Q1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads (estimate)
 CWCK CK VSS 20f
 CWCKB CKB VSS 20f
-CWE E VSS 15f
+CWE E VSS 30f
 CWQ2 Q2 VSS 15f
 CWQ2B Q2B VSS 15f
 .ends hawtrak_switches

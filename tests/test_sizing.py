@@ -16,7 +16,8 @@ import size  # noqa: E402
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
-LENGTH_PARAMETERS = {"w", "l"}
+# The kit scales w and l to um, and the bootstrap cell passes its sizes in um too.
+LENGTH_PARAMETERS = {"w", "l", "wmain", "wbranch", "cside"}
 
 
 # Read netlists
@@ -34,7 +35,7 @@ def spice_value(text, parameter, constants):
     value = float(match.group(1))
     suffix = (match.group(2) or "").lower()
     if suffix and parameter in LENGTH_PARAMETERS:
-        raise ValueError(f"{parameter}={text} carries a unit, but the kit already scales w and l to um")
+        raise ValueError(f"{parameter}={text} carries a unit, but the value is already in um")
     if suffix:
         value *= SUFFIXES[suffix]
     if not math.isfinite(value):
@@ -55,7 +56,8 @@ def read_instances(path):
 
     # join "name = value" into one token
     lines = [re.sub(r"\s*=\s*", "=", line) for line in lines]
-    # .param values and subcircuit defaults resolve {name}
+
+    # resolve {name} from .param values and subcircuit defaults
     constants = {}
     for line in lines:
         if line.lower().startswith((".param", ".subckt")):
@@ -63,6 +65,8 @@ def read_instances(path):
                 if "=" in token:
                     name, value = token.split("=", 1)
                     constants[name.lower()] = value
+
+    # collect instances with their model or cell and parameters
     instances = {}
     for line in lines:
         if not line[:1].lower() == "x":
@@ -93,8 +97,6 @@ def netlist_mismatches(path, expected):
                 problems.append(f"{path}:{instance}: model {found['model']}, expected {model}")
                 break
             if parameter not in found["parameters"]:
-                if parameter == "nf" and value == 1:
-                    continue
                 problems.append(f"{path}:{instance}: no parameter {parameter} (expected {value:g})")
                 continue
             try:
@@ -121,7 +123,7 @@ def sizing(tmp_path_factory):
     print("running design/size.py", flush=True)
     result = subprocess.run([sys.executable, "design/size.py", "--tables", "build/design", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout[-3000:], flush=True)
+    print(result.stdout[-4000:], flush=True)
     if result.returncode not in (0, 1) or not out.exists():
         pytest.fail(f"size.py could not run (exit {result.returncode}): {result.stderr.strip()}")
     return result.returncode, json.loads(out.read_text())
@@ -131,7 +133,7 @@ def test_design_checks_pass(sizing):
     returncode, data = sizing
     failed = [f"{check['name']} = {check['value']:.4g} {check['unit']} (limit {check['limit']})"
               for check in data["checks"] if not check["pass"]]
-    assert not failed, "sizing checks failed: " + "; ".join(failed)
+    assert not failed, "sizing checks missed: " + "; ".join(failed)
     assert returncode == 0
 
 
@@ -144,6 +146,14 @@ def test_every_placement_has_a_value(sizing):
             assert math.isfinite(float(entry["value"])) and entry["value"] > 0
 
 
+def test_every_switch_has_a_cold_ron(sizing):
+    _, data = sizing
+    rons = data["quantities"]["ron_ss_cold"]["value"]
+    for name in ("input", "flip", "top plate", "output reset", "stage 1 reset", "CMFB"):
+        assert any(key.startswith(name) for key in rons), f"no ss 0 C Ron for the {name} switch"
+    assert all(math.isfinite(value) and value > 0 for value in rons.values())
+
+
 @pytest.mark.parametrize("netlist", sorted({path for _, path, _, _, _ in size.PLACEMENT}))
 def test_netlist_carries_sizes(sizing, netlist):
     _, data = sizing
@@ -153,6 +163,7 @@ def test_netlist_carries_sizes(sizing, netlist):
         if path == netlist:
             expected.setdefault(instance, {})[parameter] = (float(entry["value"]), entry["model"])
     assert expected, f"no sizes map to {netlist}"
+    print(f"checking {sum(len(values) for values in expected.values())} values in {netlist}", flush=True)
     problems = netlist_mismatches(ROOT / netlist, expected)
     assert not problems, "\n".join(problems)
 
@@ -197,10 +208,31 @@ def test_lookup_between_body_biases(tmp_path):
     assert point["vgs"] == pytest.approx(0.5 + 0.1 / 3, abs=1e-9)
 
 
-def test_miller_capacitor_from_noise_budget():
-    # 1.5 * 2 * 1.380649e-23 J/K * 358.15 K / (0.85 * 1.35e-8 V^2)
-    assert size.miller_capacitor(0.85, 1.35e-8, 1.5, 85.0) == pytest.approx(1.29277e-12, rel=1e-4)
-    assert size.miller_capacitor(0.5, 1.35e-8, 1.5, 85.0) == pytest.approx(2.19771e-12, rel=1e-4)
+def test_constant_gm_resistor(tmp_path):
+    # Vgs = 0.5 V + 0.1 V per decade of ID/W above 1 uA/um + 0.2 * Vsb
+    rows = []
+    for vsb in (0.0, 0.3, 0.6):
+        for step in range(31):
+            vgs = 0.3 + 0.02 * step
+            rows.append((vsb, round(vgs, 4), 1e-6 * 10 ** ((vgs - 0.5 - 0.2 * vsb) / 0.1), 20 - 10 * vgs, 5e-15))
+    table = write_saturation(tmp_path / "saturation.csv", rows)
+
+    # 20 uA in 5 um against 4 x 5 um: R = 0.1*log10(4)/(1.2 * 20 uA)
+    resistance = size.constant_gm_resistance(table, 20e-6, 5.0, 4, 1.0)
+    assert resistance == pytest.approx(0.1 * math.log10(4) / (1.2 * 20e-6), rel=1e-4)
+
+
+def test_noise_and_slew():
+    energy = 1.380649e-23 * 358.15
+    assert size.sampled_noise(0.85, 2e-12, 85.0) == pytest.approx(2 * energy / (0.85 * 2e-12), rel=1e-9)
+    assert size.sampled_noise(0.85, 2e-12, 85.0) == pytest.approx(5.8174e-9, rel=1e-4)
+    assert size.stage1_noise(0.85, 1.8e-12, 1.34, 85.0) == pytest.approx(8.6615e-9, rel=1e-4)
+    assert size.stage2_noise(1.5e-12, 1.42, 85.0) == pytest.approx(9.3621e-9, rel=1e-4)
+
+    # 240 uA tail into 1.8 pF; 300 uA a side into 1.5 pF + 1.8 pF, both sides moving
+    first, second = size.slew_rates(240e-6, 300e-6, 1.8e-12, 1.5e-12)
+    assert first == pytest.approx(133.33e6, rel=1e-4)
+    assert second == pytest.approx(181.82e6, rel=1e-4)
 
 
 def test_worst_is_found_in_both_orders():
@@ -209,6 +241,16 @@ def test_worst_is_found_in_both_orders():
     assert size.worst_over(values.get, [1.15, 0.9, 0.65]) == (0.9, 180.0)
     with pytest.raises(size.SizingError):
         size.worst_over(lambda point: math.nan, [0.9])
+    with pytest.raises(size.SizingError):
+        size.worst_over(values.get, [])
+
+
+def test_rounding():
+    assert size.round_up(11.08, 1.0) == 12.0
+    assert size.round_up(12.0, 1.0) == 12.0
+    assert size.round_down(37.95, 1.0) == 37.0
+    assert size.round_near(7.58, 1.0) == 8.0
+    assert size.round_near(29.8504, 0.01) == pytest.approx(29.85)
 
 
 def write_triode(path, nfet, pfet):
@@ -223,63 +265,52 @@ def write_triode(path, nfet, pfet):
     return size.load_table(path, size.TABLE_COLUMNS["triode.csv"])
 
 
-def test_transmission_gate_terminals_and_worst(tmp_path):
-    # an nfet that conducts only with gate drive, a pfet that barely conducts
-    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb: 1e-5 + 1e-3 * vgs, lambda vgs, vsb: 1e-9)
-    ron = size.transmission_gate_ron(table, "ss", 1.7, 1.0, 1.0, 0.9)
-    assert ron == pytest.approx(1 / (1e-5 + 1e-3 * 0.8 + 1e-9), rel=1e-6)
-    assert size.worst_over(lambda v: size.transmission_gate_ron(table, "ss", 1.7, 1.0, 1.0, v),
-                           [0.65, 0.9, 1.15])[0] == 1.15
-
-    # the mirror case puts the worst at the low end
-    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb: 1e-9, lambda vgs, vsb: 1e-5 + 1e-3 * vgs)
-    assert size.worst_over(lambda v: size.transmission_gate_ron(table, "ss", 1.7, 1.0, 1.0, v),
-                           [1.15, 0.9, 0.65])[0] == 0.65
-
-
 def test_triode_body_bias_enters(tmp_path):
     table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb: 1e-3 * vgs - 5e-4 * vsb + 1e-3,
                          lambda vgs, vsb: 1e-9)
     point = size.triode_point(table, "ss", "nfet_01v8_lvt", 0.75, 0.35)
     assert point["conductance"] == pytest.approx(1e-3 * 0.75 - 5e-4 * 0.35 + 1e-3, rel=1e-6)
 
-
-def test_smallest_inverter_whatever_the_row_order(tmp_path):
-    text = "corner,temp_c,vdd,wn_um,wp_um,fanout,load_ff,tf_ps,tr_ps,cin_ff\n"
-    rows = [(8, 100, 90.0, 4.0), (8, 400, 150.0, 4.0), (4, 400, 260.0, 2.0), (4, 100, 140.0, 2.0),
-            (2, 100, 200.0, 1.0), (2, 400, 440.0, 1.0)]
-    for wn, load, fall, cin in rows:
-        text += f"ss,0,1.7,{wn},{2 * wn},4,{load},{fall},{fall},{cin}\n"
-    path = tmp_path / "delay.csv"
-    path.write_text(text)
-    table = size.load_table(path, size.TABLE_COLUMNS["delay.csv"])
-
-    # 4 um: 140 ps at 108 fF, 0.4 ps/fF, so 120 ps at 58 fF
-    assert size.inverter_fall(table, "ss", 4, 58e-15) == pytest.approx(120e-12, rel=1e-6)
-    assert size.smallest_inverter(table, "ss", 58e-15, 150e-12)[0] == 4
-    assert size.smallest_inverter(table, "ss", 400e-15, 150e-12)[0] == 8
-    assert size.smallest_inverter(table, "ss", 2000e-15, 150e-12)[0] is None
+    # 4 um at Vgs 0.8 V, Vsb 0.9 V
+    ron = size.switch_ron(table, "nfet_01v8_lvt", 0.8, 0.9, 4.0)
+    assert ron == pytest.approx(1 / (4 * (1e-3 * 0.8 - 5e-4 * 0.9 + 1e-3)), rel=1e-6)
+    with pytest.raises(size.SizingError):
+        size.triode_point(table, "ss", "nfet_01v8_lvt", 2.5, 0.0)
 
 
-def test_chain_stages():
-    assert size.chain_stages(16.0) == (3, pytest.approx(4.0))
-    assert size.chain_stages(1.0) == (1, 1.0)
-    assert size.chain_stages(32.0)[0] == 4
-
-
-def test_resistor_and_mim_fits(tmp_path):
+def write_passives(path):
     text = "corner,temp_c,device,w_um,l_um,value,unit\n"
     for length in (1, 10, 100):
         text += f"tt,27,res_high_po,1,{length},{400 + 300 * length},ohm\n"
-    for side in (5, 10, 20):
-        text += f"tt,27,cap_mim_m3_1,{side},{side},{2e-15 * (side + 0.15) ** 2},F\n"
-    path = tmp_path / "passives.csv"
+        text += f"tt,27,res_high_po,0.35,{length},{1000 + 1000 * length},ohm\n"
+    for side in (5, 10, 20, 30):
+        text += f"tt,27,cap_mim_m3_1,{side},{side},{2e-15 * side ** 2 + 0.6e-15 * side},F\n"
     path.write_text(text)
-    table = size.load_table(path, size.TABLE_COLUMNS["passives.csv"])
-    assert size.resistor_length(table, "res_high_po", 3400.0) == pytest.approx(10.0, rel=1e-9)
-    assert size.mim_side(table, 2e-15 * 25.15 ** 2) == pytest.approx(25.0, rel=1e-9)
+    return size.load_table(path, size.TABLE_COLUMNS["passives.csv"])
+
+
+def test_resistor_and_mim_fits(tmp_path):
+    table = write_passives(tmp_path / "passives.csv")
+    assert size.resistor_length(table, "res_high_po", 1.0, 3400.0) == pytest.approx(10.0, rel=1e-9)
+    assert size.resistor_length(table, "res_high_po", 0.35, 3400.0) == pytest.approx(2.4, rel=1e-9)
     with pytest.raises(size.SizingError):
-        size.resistor_length(table, "res_high_po", 100.0)
+        size.resistor_length(table, "res_high_po", 1.0, 100.0)
+    with pytest.raises(size.SizingError):
+        size.resistor_length(table, "res_high_po", 0.5, 3400.0)
+
+    # C = 2 fF/um^2 * s^2 + 0.6 fF/um * s
+    assert size.mim_value(table, 10.0) == pytest.approx(206e-15, rel=1e-9)
+    assert size.mim_side(table, 200e-15) == pytest.approx(9.85112, rel=1e-5)
+    assert size.mim_side(table, 1.8e-12) == pytest.approx(29.85037, rel=1e-5)
+
+
+def test_trim_scaling(tmp_path):
+    table = write_passives(tmp_path / "passives.csv")
+    measured = 1000 + 1000 * size.MEASURED_TRIM_LENGTH
+
+    # a shorter unit resistor gives a larger step
+    assert size.trim_step(table, 1e-3, 20.0) == pytest.approx(1e-3 * measured / 21000, rel=1e-9)
+    assert size.trim_length(table, 1e-3, 2e-3) == pytest.approx(measured / 2 / 1000 - 1, rel=1e-9)
 
 
 # Reject bad inputs
@@ -299,7 +330,8 @@ def test_garbled_table_fails(tmp_path, field, message):
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "saturation.csv"
-    path.write_text(SATURATION_HEADER.replace("gm_id,", "") + "tt,27,nfet_01v8,5,1,0.3,0,0.5,1e-6,50,1e9,0.1,0.5,5e-15\n")
+    path.write_text(SATURATION_HEADER.replace("gm_id,", "")
+                    + "tt,27,nfet_01v8,5,1,0.3,0,0.5,1e-6,50,1e9,0.1,0.5,5e-15\n")
     with pytest.raises(size.SizingError, match="gm_id"):
         size.load_table(path, size.TABLE_COLUMNS["saturation.csv"])
 
@@ -312,6 +344,20 @@ def test_script_fails_without_tables(tmp_path):
     assert not (tmp_path / "sizes.json").exists()
 
 
+def test_miss_is_printed_and_kept(capsys):
+    report = size.Report()
+    report.check("trim_range", 14.3, 15.0, False, "mV")
+    report.check("slew_stage1", 133.0, 100.0, True, "V/us")
+    assert "MISS trim_range: 14.3 mV, limit 15.0 mV" in capsys.readouterr().out
+    assert [check["pass"] for check in report.checks] == [False, True]
+    with pytest.raises(size.SizingError):
+        report.check("snr_estimate", math.nan, 66.0, True, "dB")
+    with pytest.raises(size.SizingError):
+        report.add("feedback_factor", math.inf, "", "Cs/(Cs + Cin + Ctop)")
+    with pytest.raises(size.SizingError):
+        report.add("tail_width", 24.0, "um", "")
+
+
 # Check netlist reader
 
 def test_netlist_reader(tmp_path):
@@ -322,25 +368,34 @@ def test_netlist_reader(tmp_path):
         ".subckt block a b wtail=25.8\n"
         "XM0 a b 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=1\n"
         "XM1A a b 0 0 sky130_fd_pr__nfet_01v8 w={wpair} l=1\n"
-        "+ nf=6 ad=1 as=1\n"
+        "+ ad=1 as=1\n"
         "XM3A a b 0 0 sky130_fd_pr__nfet_01v8 w=4.78 l=0.3 m=2\n"
         "XRZA a b sky130_fd_pr__res_generic_po w=1 l=11.36\n"
         "XRZB a b sky130_fd_pr__res_generic_po w=1 l=11.36u\n"
         "XCCA a b sky130_fd_pr__cap_mim_m3_1 w=25.51 l=25.51\n"
+        "XBOOT a b c d e f cell wmain=12 wbranch=3 cside=14.0\n"
+        "XGATE a b 0 0 sky130_fd_pr__nfet_01v8 w={2*wtail} l=1\n"
         ".ends\n")
     nfet = "sky130_fd_pr__nfet_01v8"
-    good = {"XM1A": {"w": (57.6, nfet), "l": (1.0, nfet), "nf": (6, nfet)},
+    good = {"XM1A": {"w": (57.6, nfet), "l": (1.0, nfet)},
             "XM0": {"w": (25.8, nfet)},
             "XM3A": {"w": (9.56, nfet), "l": (0.3, nfet)},
             "XRZA": {"l": (11.36, "sky130_fd_pr__res_generic_po")},
-            "XCCA": {"w": (25.51, "sky130_fd_pr__cap_mim_m3_1")}}
+            "XCCA": {"w": (25.51, "sky130_fd_pr__cap_mim_m3_1")},
+            "XBOOT": {"wmain": (12.0, "cell"), "wbranch": (3.0, "cell")}}
     assert netlist_mismatches(path, good) == []
 
     problems = netlist_mismatches(path, {"XM1A": {"w": (28.8, nfet)}, "XM9A": {"w": (1.0, nfet)},
                                          "XCCA": {"w": (25.51, nfet)},
-                                         "XRZB": {"l": (11.36, "sky130_fd_pr__res_generic_po")}})
+                                         "XRZB": {"l": (11.36, "sky130_fd_pr__res_generic_po")},
+                                         "XBOOT": {"wmain": (8.0, "cell"), "nf": (2, "cell")},
+                                         "XGATE": {"w": (51.6, nfet)}})
     assert any("XM1A:w = 57.6" in problem for problem in problems)
     assert any("XM9A is missing" in problem for problem in problems)
     assert any("model" in problem for problem in problems)
     assert any("XRZB" in problem and "carries a unit" in problem for problem in problems)
-    assert netlist_mismatches(tmp_path / "absent.spice", good) == [f"netlist {tmp_path / 'absent.spice'} does not exist"]
+    assert any("XBOOT:wmain = 12" in problem for problem in problems)
+    assert any("XBOOT: no parameter nf" in problem for problem in problems)
+    assert any("XGATE" in problem and "cannot evaluate" in problem for problem in problems)
+    absent = tmp_path / "absent.spice"
+    assert netlist_mismatches(absent, good) == [f"netlist {absent} does not exist"]

@@ -1,0 +1,38 @@
+# Hawtrak
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+include design/design.mk
+
+.PHONY: all function test unit signoff clean
+
+all: sizes
+
+# Main job: the function bench at typical, held levels printed
+function:
+	signoff sim signoff/hawtrak.toml function --corner tt
+	@grep -h "^level" build/signoff/hawtrak.sim.function/spec/function/tt/run.log
+
+# Unit tests of the measurement code and the sizing
+unit: sizes
+	$(PYTHON) -m pytest -q tests
+
+# Every test, then a whole sign-off run of each configuration
+test: unit signoff
+
+signoff:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry is a failure met while the first-cut macro was brought up, with its cause and its fix. Figures are from signoff benches on the schematic at the corner named.
+
+## Transient stopped at the start of the supply ramp
+The function bench stopped with "timestep too small" at about 10 ns into the ramp. The kit's parasitic well diodes (pw2dn, ps2dn) scale their area in square metres and their perimeter in metres, so `area=30` described a 30 m² junction. Removing the diodes let the ramp run. Fix: every well diode gives its area in m² and its perimeter in m (`spice/hawtrak_bootstrap.spice`, `spice/hawtrak_switches.spice`).
+
+## Benches started with floating plates
+The operating point of the settling deck was taken with every clock low, so the top and bottom plates floated and the top plates started at 1.6 V. VTP took several microseconds to recover, and the first steps missed by 4.7%. Fix: the bench clocks (`benches/clocks.inc`) hold P1E and P1 high from t = 0, so the operating point is taken in track with every plate driven.
+
+## Held value remembered the previous sample
+The settling bench at tt gave 0.197% with 4 or 16 warm-up periods, and 0.103% at 10 MS/s, so the error was not a warm-up effect. In track the OTA is open loop with both inputs at VTP, and its output stage overpowered the output reset switch, so each hold started from about -0.35 V differential instead of zero. At the start of hold a top plate was then pushed 0.4 V below VTP, which forward-biased the top-plate switch's junction to its VTP p-well and lost charge. Fix: a stage 1 reset switch (XMXR, Q1) in the OTA, so the OTA drives no differential current into the reset switch. The settling error fell to 0.0058%.
+
+## Stability deck without a differential DC loop
+The first hold-phase AC circuit tied the top plates to fixed levels through 1 GH inductors. That opened the differential loop at DC, so the operating point depended on the OTA's offset times its open-loop gain, and the outputs sat 96 mV (then 819 mV, after an unrelated change) from their transient levels. Fix: the top plates follow the bottom plates' difference through controlled sources behind the inductors (their charge law), and CMC follows the switched-capacitor law. The outputs then sit within 2 mV of the transient. The laws are held off during the reference transient in the same deck, where the inductor loop stopped the time step.
+
+## Trim step a third of its target
+The trim bench at tt (10 samples) gave a step of 0.33 to 0.38 mV and a range of 5.1 to 5.9 mV against 0.98 to 1.10 mV and 15 mV. The unit resistor had been set for an input pair at lower gm. Fix: XRU shortened from 120 um to 40 um, about three times the unit current.
+
+## Trim reference loop margin
+The reference loop of the trim DAC showed 1.2 dB of closed-loop peaking at tt, 52 degrees as a two-pole loop, against the project's 55-degree row. Fix: 1 pF of MIM on the amplifier output (GR) instead of 0.2 pF. The peaking disappeared, which as a two-pole loop means at least 65.5 degrees.
+
+## Output common mode 50 mV low
+The function bench at tt held the output common mode 52 mV below VCM. Stage 2 carried more current than its pfet loads at VBCM, because the stage 1 sense halves of the tail (XM2A/B) set the stage 1 output level at a higher current density than planned. Fix in progress: the sense halves were widened from 4 um to 4.8 um (the current ratio that gives stage 2 its planned current), and the figure is carried by the function bench.
+
+## Noise
+The noise bench at tt, 85 C, gave SNR 63.8 dB against 66 dB with Cc = 1.2 pF: OTA output noise 4.6e-8 V² and kT/C 6.0e-9 V². The output noise density stays flat at about 5e-17 V²/Hz out to 500 MHz, beyond the loop's 255 MHz unity gain, because the output stage's own noise is no longer suppressed there and the 1 GHz integration limit counts it. Attempt 1: Cc 1.2 pF to 1.8 pF with stage 1 current raised by 1.5 times (GBW kept), and stage 2 pfet loads at a quarter of their W/L to halve their gm. SNR rose to 64.7 dB, but the pfet loads then needed 1.6 V of Vsg (VBCM at 0.2 V), which leaves no headroom at 1.7 V, so the loads went back to W/L = 30.
