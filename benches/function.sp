@@ -5,6 +5,7 @@ Hawtrak function: full-scale staircase after a supply ramp
 .param fclk=20e6
 .param tramp=200n
 .param tclk=200n
+.param tracking=0
 .param nwarm=16
 .param t0={tclk+nwarm/fclk}
 

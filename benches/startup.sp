@@ -3,7 +3,8 @@ Hawtrak start-up: bias and common mode from the zero-current state
 .include benches/clocks.inc
 .include benches/load.inc
 .param fclk=20e6
-.param tclk=0
+.param tclk=200n
+.param tracking=0
 .param tramp=200n
 .param tend=2u
 .param vramp=0

@@ -5,6 +5,7 @@ Hawtrak device stress: supply ramp, then full-scale 9.8 MHz input
 .param fclk=20e6
 .param tramp=200n
 .param tclk=200n
+.param tracking=0
 .param nper=6
 
 * supply, common mode and inputs ramp together, then a full-scale tone

@@ -1,6 +1,7 @@
 # Device tables and first-cut sizes
 
 DESIGN_OUT := build/design
+DESIGN_JOBS ?= 2
 DESIGN_TABLES := $(DESIGN_OUT)/saturation.csv $(DESIGN_OUT)/triode.csv $(DESIGN_OUT)/passives.csv
 
 .PHONY: tables sizes
@@ -8,7 +9,7 @@ DESIGN_TABLES := $(DESIGN_OUT)/saturation.csv $(DESIGN_OUT)/triode.csv $(DESIGN_
 tables: $(DESIGN_TABLES)
 
 $(DESIGN_TABLES) &: design/tables.py
-	python3 design/tables.py --out $(DESIGN_OUT) --jobs 2
+	python3 design/tables.py --out $(DESIGN_OUT) --jobs $(DESIGN_JOBS)
 
 # Always rerun, so a failed sizing check can never pass on a stale sizes.json.
 sizes: $(DESIGN_TABLES)

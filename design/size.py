@@ -10,10 +10,14 @@ from pathlib import Path
 
 # Levels and timing
 NOMINAL_VDD = 1.8  # V, tt supply
-SWITCH_VDD = 1.7  # V, ss 0 C supply, where switches and headroom are worst
+SWITCH_VDD = 1.7  # V, ss supply, where switches and headroom are worst
+SWITCH_TEMPERATURE = 0.0  # C, ss_cold
+HOT_TEMPERATURE = 85.0  # C, ss_hot
 COMMON_MODE = 0.9  # V, VCM from the macro port
 TOP_PLATE_LEVEL = 1.0  # V, VTP, the OTA input common mode in track and hold
-TRACK_TIME = 23e-9  # s, P1 rise to the P1E sampling edge at 20 MS/s
+SAMPLE_RATE = 20e6  # Hz
+SAMPLING_EDGE_LEAD = 2.0e-9  # s, P1E falls this long before the end of P1
+TRACK_TIME = 1 / (2 * SAMPLE_RATE) - SAMPLING_EDGE_LEAD  # s, P1 rise to the P1E sampling edge
 FULL_SCALE = 1.0  # V, differential peak-to-peak
 RESOLUTION_BITS = 10
 
@@ -59,6 +63,9 @@ STAGE2_GM_ID = 12.0  # 1/V, nfet common source
 STAGE2_LENGTH = 0.3  # um, above minimum for its own gain
 STAGE2_LOAD_GM_ID = 5.0  # 1/V, long and narrow loads keep their gm, and so their noise, low
 STAGE2_REPLICA_FRACTION = 0.1  # each stage 1 output drives a copy of stage 2 at a tenth of its current into VBCM
+# The function bench at tt held the output common mode 110 mV low with 3 um replicas, because XM9 runs at a
+# higher Vds than its replica, and within 16 mV with 4 um.
+STAGE2_REPLICA_WIDTH = 4.0  # um
 MILLER_CAPACITANCE = 1.8e-12  # F, sets the stage 1 noise 2kT*nf/(beta*Cc) and the loop bandwidth
 CLOSED_LOOP_BANDWIDTH = 130e6  # Hz, beta*GBW at tt, 0.1 % settling inside the hold phase
 HOT_BANDWIDTH_MIN = 72e6  # Hz, beta*GBW floor at ss 85 C
@@ -69,13 +76,27 @@ NULLING_RESISTOR_DEVICE = "res_generic_po"  # a few hundred ohms is too short on
 # Switches at ss 0 C, 1.7 V
 SWITCH_LENGTH = 0.15  # um, least Ron per gate capacitance
 LVT_WIDTH_MIN = 0.42  # um, kit minimum for nfet_01v8_lvt
+PFET_LVT_LENGTH = 0.35  # um, kit minimum for pfet_01v8_lvt
+GATE_PFET_RATIO = 2.0  # pfet over nfet width in a transmission gate, for the holes' lower mobility
+LEVEL_STEP = 0.01  # V, grid on which a transmission gate's worst Ron is searched
 BOOTSTRAP_VGS_FRACTION = 0.8  # boosted Vgs over VDD after charge sharing
 INPUT_SWITCH_RON = 100.0  # ohm, signal-dependent part of the input time constant
 FLIP_SWITCH_RON = 150.0  # ohm, in series with the OTA output in hold
 BOOST_BRANCH_RATIO = 0.25  # boost path devices against the main switch, a small gate load on the boost capacitor
-TRACK_BANDWIDTH_MIN = 40e6  # Hz, (Rin + Rtop)*Cs pole, twice the clock rate
+SOURCE_RESISTANCE = 500.0  # ohm per side, the benches' input source
+TRACK_ERROR_MAX = 0.1 / 2 ** RESOLUTION_BITS  # of a full-scale step left at the sampling edge, a tenth of an LSB
+HOT_TOP_PLATE_LEVEL = 1.07  # V, VTP in the function bench at ss_hot
+# The function bench at ss_hot left 0.7 % of a full-scale step on the top plates at the sampling edge with
+# 10 um top-plate switches. The triode table must predict at least that much, or the budget is optimistic.
+MEASURED_TRACK_WIDTH = 10.0  # um
+MEASURED_TRACK_ERROR = 0.007
+TOP_PLATE_SWITCH_WIDTH = 60.0  # um, function bench at ss_hot, 0.19 mV of held error against 5 mV at 10 um
 RESET_SWITCH_RON = 4000.0  # ohm, Ron*C_L/2 near 3 ns, seven time constants in the track phase
-STAGE1_RESET_WIDTH = 2.0  # um, taken as drawn, it only has to hold X1A and X1B together in track
+OUTPUT_HIGH_COLD = 1.4  # V, highest output at the end of a hold in the ss_cold benches
+# The ss_cold benches left 11 mV between X1A and X1B in track with a 2 um stage 1 reset, and stage 2 made
+# 0.3 V of it at the outputs. The 4 um switch halves its Ron.
+STAGE1_RESET_WIDTH = 4.0  # um
+MEASURED_STAGE1_RESIDUAL = (2.0, 11e-3)  # um, V
 CMFB_TIME_CONSTANTS = 3  # per phase, a CMFB cycle only has to halve the common-mode error
 SWITCH_WIDTH_STEP = 1.0  # um, switch widths round up to this
 
@@ -108,15 +129,20 @@ CMFB = "spice/hawtrak_cmfb.spice"
 TRIMDAC = "spice/hawtrak_trimdac.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 HIGH_PO = "sky130_fd_pr__res_high_po"
 GENERIC_PO = "sky130_fd_pr__" + NULLING_RESISTOR_DEVICE
 BOOTSTRAP_CELL = "hawtrak_bootstrap"
 SAMPLING_CAPACITORS = tuple(f"XCS{side}{index}" for side in "PN" for index in range(SAMPLING_UNITS))
-CMFB_SWITCHES = ("XM1P", "XM1N", "XM2P", "XM2N", "XM3P", "XM3N", "XM4P", "XM4N")
+CMFB_NFET_SWITCHES = ("XM1P", "XM1N", "XM2P", "XM2N", "XM4P", "XM4N")
+CMFB_GATE_NFETS = ("XM3P", "XM3N")
+CMFB_GATE_PFETS = ("XM5P", "XM5N")
 
 # Netlist placement: quantity, file, instances, parameter, model
+# Left out: the widths of the CMFB output-side gates XM3P/N and XM5P/N, which are drawn wider than the
+# refresh time constant needs, and the clock inverters, for which no delay table is kept.
 PLACEMENT = [
     ("bias_nfet_width", BIAS, ("XMB1", "XMN1"), "w", NFET),
     ("bias_wide_width", BIAS, ("XMB2",), "w", NFET),
@@ -143,6 +169,7 @@ PLACEMENT = [
     ("tail_sense_length", OTA, ("XM2A", "XM2B"), "l", NFET),
     ("stage2_width", OTA, ("XM9A", "XM9B"), "w", NFET),
     ("stage2_length", OTA, ("XM9A", "XM9B"), "l", NFET),
+    ("stage2_replica_width", OTA, ("XM9RA", "XM9RB"), "w", NFET),
     ("stage2_length", OTA, ("XM9RA", "XM9RB"), "l", NFET),
     ("vbcm_diode_width", OTA, ("XM11R",), "w", PFET),
     ("stage2_load_width", OTA, ("XM11A", "XM11B", "XM13A", "XM13B"), "w", PFET),
@@ -163,11 +190,15 @@ PLACEMENT = [
     ("flip_branch_width", SWITCHES, ("XFLIPP", "XFLIPN"), "wbranch", BOOTSTRAP_CELL),
     ("reset_switch_width", SWITCHES, ("XMRN",), "w", LVT),
     ("switch_length", SWITCHES, ("XMRN",), "l", LVT),
+    ("reset_pfet_width", SWITCHES, ("XMRP",), "w", PFET_LVT),
+    ("pfet_lvt_length", SWITCHES, ("XMRP",), "l", PFET_LVT),
     ("cmfb_capacitor_side", CMFB, ("XCSP", "XCSN", "XCRP", "XCRN"), "w", MIM),
     ("cmfb_capacitor_side", CMFB, ("XCSP", "XCSN", "XCRP", "XCRN"), "l", MIM),
-    ("cmfb_switch_width", CMFB, CMFB_SWITCHES, "w", LVT),
-    ("switch_length", CMFB, CMFB_SWITCHES, "l", LVT),
+    ("cmfb_switch_width", CMFB, CMFB_NFET_SWITCHES, "w", LVT),
+    ("switch_length", CMFB, CMFB_NFET_SWITCHES + CMFB_GATE_NFETS, "l", LVT),
+    ("pfet_lvt_length", CMFB, CMFB_GATE_PFETS, "l", PFET_LVT),
     ("trim_resistor_width", TRIMDAC, ("XRU",), "w", HIGH_PO),
+    ("trim_resistor_length", TRIMDAC, ("XRU",), "l", HIGH_PO),
     ("reference_capacitor_side", TRIMDAC, ("XCGR",), "w", MIM),
     ("reference_capacitor_side", TRIMDAC, ("XCGR",), "l", MIM),
 ]
@@ -304,14 +335,16 @@ def operating_point(saturation, corner, device, length, vds, gm_id=None, id_per_
     raise SizingError(f"Vsb = {vsb:g} is outside the {device} table")
 
 
-def triode_point(triode, corner, device, vgs, vsb):
-    """Bilinear interpolation of conductance per um and Cgg per um at (Vgs, Vsb)."""
+def triode_point(triode, corner, device, vgs, vsb, temperature=SWITCH_TEMPERATURE):
+    """Bilinear interpolation of conductance per um and Cgg per um at (Vgs, Vsb).
+
+    For a pfet, Vgs is Vsg and Vsb is the body above the source."""
     def build():
-        rows = select(triode, corner=corner, device=device)
+        rows = select(triode, corner=corner, device=device, temp_c=float(temperature))
         return (sorted({row["vgs"] for row in rows}), sorted({row["vsb"] for row in rows}),
                 {(row["vgs"], row["vsb"]): row for row in rows})
 
-    gates, bodies, grid = memo(triode, ("grid", corner, device), build)
+    gates, bodies, grid = memo(triode, ("grid", corner, device, float(temperature)), build)
 
     def bracket(values, value, name):
         for low, high in zip(values, values[1:]):
@@ -449,8 +482,43 @@ def slew_rates(tail_current, stage2_current, miller, load):
     return tail_current / miller, 2 * stage2_current / (load + miller)
 
 
-def switch_ron(triode, device, vgs, vsb, width, corner="ss"):
-    return 1.0 / (triode_point(triode, corner, device, vgs, vsb)["conductance"] * width)
+def switch_ron(triode, device, vgs, vsb, width, corner="ss", temperature=SWITCH_TEMPERATURE):
+    return 1.0 / (triode_point(triode, corner, device, vgs, vsb, temperature)["conductance"] * width)
+
+
+def gate_ron(triode, nfet_width, pfet_width, level, vdd, corner="ss", temperature=SWITCH_TEMPERATURE):
+    """Ron of an lvt transmission gate passing level, nfet body at VSS and pfet body at VDD."""
+    conductance = nfet_width * triode_point(triode, corner, "nfet_01v8_lvt", vdd - level, level,
+                                            temperature)["conductance"]
+    if pfet_width > 0:
+        conductance += pfet_width * triode_point(triode, corner, "pfet_01v8_lvt", level, vdd - level,
+                                                 temperature)["conductance"]
+    return 1.0 / conductance
+
+
+def level_grid(low, high, step=LEVEL_STEP):
+    if not low < high:
+        raise SizingError(f"empty level range {low:g} to {high:g} V")
+    count = math.ceil((high - low) / step - 1e-9)
+    return [round(low + index * (high - low) / count, 6) for index in range(count + 1)]
+
+
+def gate_worst(triode, nfet_width, pfet_width, low, high, vdd, corner="ss", temperature=SWITCH_TEMPERATURE):
+    """Level and Ron where a transmission gate is weakest between low and high."""
+    return worst_over(lambda level: gate_ron(triode, nfet_width, pfet_width, level, vdd, corner, temperature),
+                      level_grid(low, high))
+
+
+def track_limit(time, error, sampling, series):
+    """Largest top-plate Ron that settles a step to error in time, with series Ron and Cs per side."""
+    limit = time / (sampling * math.log(1 / error)) - series
+    if limit <= 0:
+        raise SizingError(f"{series:.0f} ohm in series already leaves no track time for {error:g}")
+    return limit
+
+
+def track_error(time, resistance, sampling):
+    return math.exp(-time / (resistance * sampling))
 
 
 def constant_gm_resistance(saturation, current, unit_width, ratio, length, corner="tt"):
@@ -662,10 +730,11 @@ def size(tables, report):
                f"at X1 with Vds {low:g} V against the stage 2 Vds {high:g} V")
     report.add("tail_sense_length", TAIL_SENSE_LENGTH, "um", "stage 2 length")
 
-    # size the VBCM replicas the same way, their drains near VBCM
+    # take the VBCM replicas from the function bench, the density estimate beside them
     replica_current = STAGE2_REPLICA_FRACTION * stage2_current
-    report.add("stage2_replica_width", round_near(replica_current / sense["id_per_w"], 0.1), "um",
-               f"{replica_current * 1e6:g} uA at X1 with Vds {low:g} V")
+    raw = replica_current / sense["id_per_w"]
+    report.add("stage2_replica_width", STAGE2_REPLICA_WIDTH, "um",
+               f"function bench at tt, against {raw:.2f} um for {replica_current * 1e6:g} uA at X1 with Vds {low:g} V")
 
     # size the nfet cascode at the stack's midpoint
     middle = stack(saturation, "tt", NOMINAL_VDD, design)["middle"]
@@ -772,12 +841,14 @@ def size(tables, report):
 
 def switches(saturation, triode, passives, report, design, load):
     vdd = SWITCH_VDD
-    report.section("switches at ss 0 C")
+    report.section("switches")
     report.add("switch_length", SWITCH_LENGTH, "um", "minimum, least Ron per gate capacitance")
+    report.add("pfet_lvt_length", PFET_LVT_LENGTH, "um", "kit minimum for pfet_01v8_lvt")
 
     # size bootstrapped switches, body at the source
     boosted = BOOTSTRAP_VGS_FRACTION * vdd
     rons = []
+    widths = {}
     for key, target, name in (("input", INPUT_SWITCH_RON, "input XBOOTP/N"),
                               ("flip", FLIP_SWITCH_RON, "flip XFLIPP/N")):
         raw = 1.0 / (triode_point(triode, "ss", "nfet_01v8", boosted, 0.0)["conductance"] * target)
@@ -789,61 +860,103 @@ def switches(saturation, triode, passives, report, design, load):
         boost = gate * BOOTSTRAP_VGS_FRACTION / (1 - BOOTSTRAP_VGS_FRACTION)
         report.add(f"{key}_boost_side_min", round_near(mim_side(passives, boost), SIDE_STEP), "um",
                    f"{boost * 1e15:.0f} fF against {gate * 1e15:.0f} fF of gate alone, no wiring or junctions")
-        rons.append((name, width, boosted, 0.0, switch_ron(triode, "nfet_01v8", boosted, 0.0, width), target))
+        widths[key] = width
+        rons.append((name, f"{width:g}", boosted, 0.0, switch_ron(triode, "nfet_01v8", boosted, 0.0, width), target))
 
-    # size top-plate switches, body at VTP
-    gate = vdd - TOP_PLATE_LEVEL
-    input_ron = rons[0][4]
-    limit = 1 / (2 * math.pi * TRACK_BANDWIDTH_MIN * SAMPLING_UNITS * SAMPLING_UNIT) - input_ron
-    raw = 1.0 / (triode_point(triode, "ss", "nfet_01v8_lvt", gate, 0.0)["conductance"] * limit)
-    width = report.add("top_plate_switch_width", round_up(raw, SWITCH_WIDTH_STEP), "um",
-                       f"Ron <= {limit:.0f} ohm at Vgs {gate:.2f} V for {TRACK_BANDWIDTH_MIN / 1e6:g} MHz, "
-                       f"{raw:.2f} um")
-    rons.append(("top plate XMTP/N", width, gate, 0.0, switch_ron(triode, "nfet_01v8_lvt", gate, 0.0, width), limit))
+    # size top-plate switches on the track budget, body at VTP
+    side = report.quantities["sampling_unit_side"]["value"]
+    levels = {SWITCH_TEMPERATURE: TOP_PLATE_LEVEL, HOT_TEMPERATURE: HOT_TOP_PLATE_LEVEL}
 
-    # size output reset, body at VSS
+    def budget(temperature):
+        # Both sides settle in series through VTP, so one side's source, input switch and top-plate switch
+        # with its own Cs set the differential time constant.
+        sampling = SAMPLING_UNITS * mim_value(passives, side, "hh", temperature)
+        series = SOURCE_RESISTANCE + switch_ron(triode, "nfet_01v8", boosted, 0.0, widths["input"],
+                                                temperature=temperature)
+        gate = vdd - levels[temperature]
+        unit = switch_ron(triode, "nfet_01v8_lvt", gate, 0.0, 1.0, temperature=temperature)
+        limit = track_limit(TRACK_TIME, TRACK_ERROR_MAX, sampling, series)
+        return {"sampling": sampling, "series": series, "gate": gate, "unit": unit, "limit": limit}
+
+    temperature, raw = worst_over(lambda point: budget(point)["unit"] / budget(point)["limit"], sorted(levels))
+    worst = budget(temperature)
+    report.add("top_plate_ron_limit", worst["limit"], "ohm",
+               f"{TRACK_ERROR_MAX * 100:.4f} % in {TRACK_TIME * 1e9:g} ns at ss {temperature:g} C, with "
+               f"{worst['series']:.0f} ohm of source and input switch and Cs {worst['sampling'] * 1e12:.2f} pF (hh)")
+    report.add("top_plate_switch_width_min", round_up(raw, SWITCH_WIDTH_STEP), "um",
+               f"Vgs {worst['gate']:.2f} V at ss {temperature:g} C, the weaker corner, {raw:.2f} um")
+    width = report.add("top_plate_switch_width", TOP_PLATE_SWITCH_WIDTH, "um",
+                       "function bench at ss_hot, checked against the budget below")
+    error = track_error(TRACK_TIME, worst["series"] + worst["unit"] / width, worst["sampling"])
+    report.add("track_error", error * 100, "%", f"left of a full-scale step at {width:g} um, ss {temperature:g} C")
+    report.check("track_error", error * 100, f"{TRACK_ERROR_MAX * 100:.4f}", error <= TRACK_ERROR_MAX, "%")
+
+    # check that the table is no kinder than the measured failure
+    hot = budget(HOT_TEMPERATURE)
+    predicted = track_error(TRACK_TIME, hot["series"] + hot["unit"] / MEASURED_TRACK_WIDTH, hot["sampling"])
+    report.add("track_error_measured_width", predicted * 100, "%",
+               f"table at {MEASURED_TRACK_WIDTH:g} um and ss 85 C, "
+               f"the function bench at ss_hot measured {MEASURED_TRACK_ERROR * 100:g} %")
+    report.check("track_error_measured_width", predicted * 100, f"{MEASURED_TRACK_ERROR * 100:g}",
+                 predicted >= MEASURED_TRACK_ERROR, "%")
+    cold = budget(SWITCH_TEMPERATURE)
+    rons.append(("top plate XMTP/N", f"{width:g}", cold["gate"], 0.0, cold["unit"] / width, cold["limit"]))
+
+    # size output reset, an nfet at VCM with a pfet for the outputs above it
     gate = vdd - COMMON_MODE
-    raw = 1.0 / (triode_point(triode, "ss", "nfet_01v8_lvt", gate, COMMON_MODE)["conductance"] * RESET_SWITCH_RON)
-    width = report.add("reset_switch_width", round_up(raw, SWITCH_WIDTH_STEP), "um",
-                       f"Ron <= {RESET_SWITCH_RON:g} ohm at {COMMON_MODE:g} V, {raw:.2f} um")
-    ron = switch_ron(triode, "nfet_01v8_lvt", gate, COMMON_MODE, width)
-    rons.append(("output reset XMRN", width, gate, COMMON_MODE, ron, RESET_SWITCH_RON))
-    report.add("reset_time_constant", ron * load / 2 * 1e9, "ns", "Ron*C_L/2")
+    raw = switch_ron(triode, "nfet_01v8_lvt", gate, COMMON_MODE, 1.0) / RESET_SWITCH_RON
+    nfet = report.add("reset_switch_width", round_up(raw, SWITCH_WIDTH_STEP), "um",
+                      f"nfet Ron <= {RESET_SWITCH_RON:g} ohm at {COMMON_MODE:g} V, {raw:.2f} um")
+    pfet = report.add("reset_pfet_width", GATE_PFET_RATIO * nfet, "um", f"{GATE_PFET_RATIO:g} x the nfet")
+    low = COMMON_MODE - FULL_SCALE / 4
+    level, ron = gate_worst(triode, nfet, pfet, low, OUTPUT_HIGH_COLD, vdd)
+    report.add("reset_weakest_level", level, "V", f"worst Ron of the gate from {low:g} to {OUTPUT_HIGH_COLD:g} V")
+    rons.append(("output reset XMRN/XMRP", f"{nfet:g}/{pfet:g}", vdd - level, level, ron, RESET_SWITCH_RON))
+    report.add("reset_time_constant", ron * load / 2 * 1e9, "ns", "worst Ron*C_L/2")
 
-    # take stage 1 reset as drawn
-    width = report.add("stage1_reset_width", STAGE1_RESET_WIDTH, "um", "as drawn")
+    # take stage 1 reset from the ss_cold benches
+    measured_width, measured_residual = MEASURED_STAGE1_RESIDUAL
+    width = report.add("stage1_reset_width", STAGE1_RESET_WIDTH, "um",
+                       f"ss_cold benches, {measured_width:g} um left {measured_residual * 1e3:g} mV across X1A and X1B")
+    report.add("stage1_reset_residual", measured_residual * measured_width / width * 1e3, "mV",
+               "the measured residual scaled by Ron at the same imbalance current")
     level = design["stage1_output_ss"]
-    rons.append(("stage 1 reset XMXR", width, vdd - level, level,
+    rons.append(("stage 1 reset XMXR", f"{width:g}", vdd - level, level,
                  switch_ron(triode, "nfet_01v8_lvt", vdd - level, level, width), None))
 
-    # size CMFB switches at the worse of VCM and VBCM
+    # size CMFB nfet switches at the worse of VCM and VBCM
     limit = TRACK_TIME / (CMFB_TIME_CONSTANTS * CMFB_CAPACITOR)
     report.add("cmfb_capacitor_side", round_near(mim_side(passives, CMFB_CAPACITOR), SIDE_STEP), "um",
                f"square MIM for {CMFB_CAPACITOR * 1e15:g} fF")
     diode_vds = vds_sets(saturation, "ss", "pfet_01v8")[-1]
     vbcm = vdd - operating_point(saturation, "ss", "pfet_01v8", BIAS_LENGTH, diode_vds,
                                  id_per_w=design["vbcm_density"])["vgs"]
-    level, worst = worst_over(lambda v: 1.0 / triode_point(triode, "ss", "nfet_01v8_lvt", vdd - v, v)["conductance"],
-                              [COMMON_MODE, vbcm])
+    level, worst = worst_over(lambda v: switch_ron(triode, "nfet_01v8_lvt", vdd - v, v, 1.0), [COMMON_MODE, vbcm])
     raw = worst / limit
     width = report.add("cmfb_switch_width", max(LVT_WIDTH_MIN, round_up(raw, 0.01)), "um",
                        f"Ron <= {limit / 1e3:.0f} kohm at {level:.2f} V needs {raw:.2f} um, "
                        f"lvt minimum {LVT_WIDTH_MIN:g}")
-    for name, where in (("CMFB XM1/XM3 at VCM", COMMON_MODE), ("CMFB XM2/XM4 at VBCM", vbcm)):
-        rons.append((name, width, vdd - where, where, switch_ron(triode, "nfet_01v8_lvt", vdd - where, where, width),
+    for name, where in (("CMFB XM1 at VCM", COMMON_MODE), ("CMFB XM2/XM4 at VBCM", vbcm)):
+        rons.append((name, f"{width:g}", vdd - where, where, switch_ron(triode, "nfet_01v8_lvt", vdd - where, where, width),
                      limit))
 
+    # size the output-side gates from the same nfet, with a pfet for the outputs above it
+    pfet = report.add("cmfb_gate_pfet_width", GATE_PFET_RATIO * width, "um",
+                      f"{GATE_PFET_RATIO:g} x the nfet, not placed, as XM3 and XM5 are drawn wider")
+    level, ron = gate_worst(triode, width, pfet, low, OUTPUT_HIGH_COLD, vdd)
+    rons.append(("CMFB XM3/XM5 gate", f"{width:g}/{pfet:g}", vdd - level, level, ron, limit))
+
     # print every switch
-    print(f"\nRon at ss 0 C, {vdd:g} V:", flush=True)
-    print(f"    {'switch':<22} {'W um':>6} {'Vgs':>6} {'Vsb':>6} {'Ron ohm':>9} {'limit':>9}", flush=True)
-    for name, width, gate, body, ron, target in rons:
+    print(f"\nRon at ss 0 C, {vdd:g} V, gates at their weakest level:", flush=True)
+    print(f"    {'switch':<22} {'W um':>9} {'Vgs':>6} {'Vsb':>6} {'Ron ohm':>9} {'limit':>9}", flush=True)
+    for name, shown_width, gate, body, ron, target in rons:
         shown = f"{target:9.0f}" if target is not None else f"{'none':>9}"
         flag = "" if target is None or ron <= target * (1 + 1e-9) else "   MISS"
-        print(f"    {name:<22} {width:6.2f} {gate:6.3f} {body:6.3f} {ron:9.0f} {shown}{flag}", flush=True)
+        print(f"    {name:<22} {shown_width:>9} {gate:6.3f} {body:6.3f} {ron:9.0f} {shown}{flag}", flush=True)
         if target is not None:
             report.check(f"ron {name}", ron, f"{target:.0f}", ron <= target * (1 + 1e-9), "ohm")
     report.quantities["ron_ss_cold"] = {"value": {row[0]: row[4] for row in rons}, "unit": "ohm",
-                                        "reason": "every switch at ss 0 C"}
+                                        "reason": "every switch at ss 0 C, a gate at its weakest level"}
 
 
 def trim(passives, report, sigma):

@@ -18,16 +18,19 @@ DEVICES = {
     "nfet_01v8": ("sky130_fd_pr__nfet_01v8", "n"),
     "nfet_01v8_lvt": ("sky130_fd_pr__nfet_01v8_lvt", "n"),
     "pfet_01v8": ("sky130_fd_pr__pfet_01v8", "p"),
+    "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", "p"),
 }
 LENGTHS = [0.15, 0.3, 0.5, 1.0, 2.0]
+MINIMUM_LENGTHS = {"pfet_01v8_lvt": 0.35}
 WIDTH = 5.0
 VGS_STEP = 0.01
-BODY_BIASES = {"nfet_01v8": [0.0, 0.3, 0.6], "nfet_01v8_lvt": [0.0, 0.3, 0.6], "pfet_01v8": [0.0, 0.3]}
+BODY_BIASES = {"nfet_01v8": [0.0, 0.3, 0.6], "nfet_01v8_lvt": [0.0, 0.3, 0.6], "pfet_01v8": [0.0, 0.3],
+               "pfet_01v8_lvt": [0.0, 0.3]}
 
-SWITCH_LENGTH = 0.15
 SWITCH_VDS = 0.01
 SWITCH_VGS_STEP = 0.05
-SWITCH_VSB_MAX = 1.2
+# Sweep Vsb up to the full supply, so a transmission gate can be read over its whole range.
+SWITCH_VSB_MAX = 1.8
 SWITCH_VSB_STEP = 0.1
 
 RESISTOR_LENGTHS = [1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0]
@@ -35,11 +38,12 @@ RESISTOR_LENGTHS = [1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0]
 RESISTORS = [("rh", "res_high_po", 1.0), ("rn", "res_high_po", 0.35), ("rg", "res_generic_po", 1.0)]
 MIM_SIDES = [5.0, 10.0, 20.0, 30.0]
 
-# Corner decks: name, kit section, temperatures, supply, contents
+# Corner decks: deck name, kit section (the corner column), temperatures, supply, sweeps
 CORNERS = [
-    {"name": "tt", "section": "tt", "temps": [27.0], "vdd": 1.8, "devices": True},
-    {"name": "ss", "section": "ss", "temps": [0.0], "vdd": 1.7, "devices": True},
-    {"name": "hh", "section": "hh", "temps": [0.0, 27.0, 85.0], "vdd": 1.8, "devices": False},
+    {"name": "tt", "section": "tt", "temps": [27.0], "vdd": 1.8, "sweeps": ("saturation", "triode", "passives")},
+    {"name": "ss", "section": "ss", "temps": [0.0], "vdd": 1.7, "sweeps": ("saturation", "triode", "passives")},
+    {"name": "ss_hot", "section": "ss", "temps": [85.0], "vdd": 1.7, "sweeps": ("triode",)},
+    {"name": "hh", "section": "hh", "temps": [0.0, 27.0, 85.0], "vdd": 1.8, "sweeps": ("passives",)},
 ]
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -56,10 +60,19 @@ def inner(instance, model, quantity):
     return f"@m.{instance.lower()}.m{model}[{quantity}]"
 
 
+def device_lengths(device):
+    minimum = MINIMUM_LENGTHS.get(device, LENGTHS[0])
+    return sorted({minimum} | {length for length in LENGTHS if length >= minimum})
+
+
+def switch_length(device):
+    return MINIMUM_LENGTHS.get(device, LENGTHS[0])
+
+
 def saturation_points(vdd):
     points = []
     for device, (model, polarity) in DEVICES.items():
-        for length in LENGTHS:
+        for length in device_lengths(device):
             for vds in (0.3, round(vdd / 2, 3)):
                 for vsb in BODY_BIASES.get(device, [0.0]):
                     points.append({"device": device, "model": model, "polarity": polarity,
@@ -73,14 +86,12 @@ def switch_points():
     points = []
     for index, (device, (model, polarity)) in enumerate(DEVICES.items()):
         points.append({"device": device, "model": model, "polarity": polarity,
-                       "instance": f"XT{index}"})
+                       "length": switch_length(device), "instance": f"XT{index}"})
     return points
 
 
-def device_netlist(corner, lines, control):
-    vdd = corner["vdd"]
-    sat = saturation_points(vdd)
-    tri = switch_points()
+def saturation_netlist(corner, lines, control):
+    sat = saturation_points(corner["vdd"])
 
     # add saturation devices
     lines.append("vgs gsat 0 0")
@@ -93,6 +104,19 @@ def device_netlist(corner, lines, control):
         lines.append(mos_line(point["instance"], f"d_{tag}", "gsat" if n else "gsatn", "0",
                               f"b_{tag}", point["model"], WIDTH, point["l_um"]))
 
+    # sweep and measure
+    vectors = ["v(gsat)"]
+    for point in sat:
+        for quantity in ("id", "gm", "gds", "cgg", "vdsat", "vth"):
+            vectors.append(inner(point["instance"], point["model"], quantity))
+    control.append("save " + " ".join(vectors))
+    control.append(f"dc vgs 0 1.8 {VGS_STEP}")
+    control.append("wrdata {out}/sat_" + corner["name"] + ".dat " + " ".join(vectors))
+
+
+def triode_netlist(corner, lines, control):
+    tri = switch_points()
+
     # add triode devices
     lines.append("vgtri gtri 0 0")
     lines.append("egtrin gtrin 0 gtri 0 -1")
@@ -103,17 +127,9 @@ def device_netlist(corner, lines, control):
         n = point["polarity"] == "n"
         lines.append(f"vd_{tag} d_{tag} 0 {SWITCH_VDS if n else -SWITCH_VDS}")
         lines.append(mos_line(point["instance"], f"d_{tag}", "gtri" if n else "gtrin", "0",
-                              "btrin" if n else "sbtri", point["model"], WIDTH, SWITCH_LENGTH))
+                              "btrin" if n else "sbtri", point["model"], WIDTH, point["length"]))
 
     # sweep and measure
-    vectors = ["v(gsat)"]
-    for point in sat:
-        for quantity in ("id", "gm", "gds", "cgg", "vdsat", "vth"):
-            vectors.append(inner(point["instance"], point["model"], quantity))
-    control.append("save " + " ".join(vectors))
-    control.append(f"dc vgs 0 1.8 {VGS_STEP}")
-    control.append("wrdata {out}/sat_" + corner["name"] + ".dat " + " ".join(vectors))
-
     vectors = ["v(gtri)", "v(sbtri)"]
     for point in tri:
         for quantity in ("id", "cgg", "capbd"):
@@ -154,11 +170,14 @@ def write_deck(corner, out):
              f".lib {KIT_LIB} {corner['section']}",
              f".temp {corner['temps'][0]:g}"]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-    passive_netlist(lines)
-    if corner["devices"]:
-        device_netlist(corner, lines, control)
-    for temperature in corner["temps"]:
-        passive_control(control, temperature)
+    if "saturation" in corner["sweeps"]:
+        saturation_netlist(corner, lines, control)
+    if "triode" in corner["sweeps"]:
+        triode_netlist(corner, lines, control)
+    if "passives" in corner["sweeps"]:
+        passive_netlist(lines)
+        for temperature in corner["temps"]:
+            passive_control(control, temperature)
     control = [line.replace("{out}", str(out)) for line in control]
     text = "\n".join(lines + [".control"] + control + ["quit", ".endc", ".end"]) + "\n"
     deck = out / f"tables_{corner['name']}.sp"
@@ -236,7 +255,7 @@ def saturation_rows(corner, out):
             if vgs <= 0.0 or current <= 0.0 or gds <= 0.0 or cgg <= 0.0:
                 continue
             rows.append({
-                "corner": corner["name"], "temp_c": temperature, "device": point["device"],
+                "corner": corner["section"], "temp_c": temperature, "device": point["device"],
                 "w_um": WIDTH, "l_um": point["l_um"], "vds": point["vds"], "vsb": point["vsb"],
                 "vgs": round(vgs, 4), "id_per_w": current / WIDTH, "gm_id": gm / current,
                 "gm_gds": gm / gds, "ft_hz": gm / (2 * math.pi * cgg),
@@ -257,8 +276,8 @@ def triode_rows(corner, out):
             if current <= 0.0:
                 sys.exit(f"{corner['name']}: zero triode current for {point['device']}")
             rows.append({
-                "corner": corner["name"], "temp_c": temperature, "device": point["device"],
-                "w_um": WIDTH, "l_um": SWITCH_LENGTH, "vds": SWITCH_VDS,
+                "corner": corner["section"], "temp_c": temperature, "device": point["device"],
+                "w_um": WIDTH, "l_um": point["length"], "vds": SWITCH_VDS,
                 "vgs": round(sample["v(gtri)"], 4), "vsb": round(sample["v(sbtri)"], 4),
                 "ron_w": SWITCH_VDS / current * WIDTH,
                 "cgg_per_w": abs(sample[inner(point["instance"], point["model"], "cgg")]) / WIDTH,
@@ -276,13 +295,13 @@ def passive_rows(corner, results):
                 current = abs(results.get(f"{prefix}{index}_{key}", 0.0))
                 if current <= 0.0:
                     sys.exit(f"{corner['name']}: no current through {device} w={width:g} l={length:g} at {key} C")
-                rows.append({"corner": corner["name"], "temp_c": temperature, "device": device,
+                rows.append({"corner": corner["section"], "temp_c": temperature, "device": device,
                              "w_um": width, "l_um": length, "value": 0.1 / current, "unit": "ohm"})
         for index, side in enumerate(MIM_SIDES):
             value = results.get(f"cm{index}_{key}", 0.0)
             if value <= 0.0:
                 sys.exit(f"{corner['name']}: no capacitance for cap_mim_m3_1 {side:g} um at {key} C")
-            rows.append({"corner": corner["name"], "temp_c": temperature, "device": "cap_mim_m3_1",
+            rows.append({"corner": corner["section"], "temp_c": temperature, "device": "cap_mim_m3_1",
                          "w_um": side, "l_um": side, "value": value, "unit": "F"})
     return rows
 
@@ -310,6 +329,10 @@ def main():
     if not KIT_LIB.exists():
         sys.exit(f"kit model library not found: {KIT_LIB}")
 
+    # remove earlier sweeps, which a deck that writes nothing would leave to be read
+    for stale in list(work.glob("sat_*.dat")) + list(work.glob("tri_*.dat")):
+        stale.unlink()
+
     # write and run decks
     begin = time.monotonic()
     (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
@@ -322,10 +345,12 @@ def main():
     saturation, triode, passive = [], [], []
     for corner, (deck, returncode, log) in zip(CORNERS, runs):
         results = check_log(log, returncode)
-        if corner["devices"]:
+        if "saturation" in corner["sweeps"]:
             saturation += saturation_rows(corner, work)
+        if "triode" in corner["sweeps"]:
             triode += triode_rows(corner, work)
-        passive += passive_rows(corner, results)
+        if "passives" in corner["sweeps"]:
+            passive += passive_rows(corner, results)
     write_csv(out / "saturation.csv", saturation)
     write_csv(out / "triode.csv", triode)
     write_csv(out / "passives.csv", passive)

@@ -16,9 +16,11 @@ XMPT CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps
 XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * boost path in the on phase; gate-above-VDD devices sit in the CB p-well
+* H rides on CT while CK is still low at the start of track, so its pull-down is cascoded
 XMPS G H CT CT sky130_fd_pr__pfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as={0.29*wbranch} pd={2*wbranch+0.58} ps={2*wbranch+0.58}
 XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as={0.29*wbranch} pd={2*wbranch+0.58} ps={2*wbranch+0.58}
-XMNH H CK CB CB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNHC H VDD HC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNH HC CK CB CB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate discharge, cascoded so no Vds exceeds VDD

@@ -10,32 +10,32 @@ XM3A X1A VBCN TRP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 
 XM3B X1B VBCN TRN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * pfet cascoded loads, 6x the bias branch
-XM5A X1A VBCP PA VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
-XM5B X1B VBCP PB VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
-XM7A PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
-XM7B PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
+XM5A X1A VBCP PA VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.6 as=18.6 pd=128.6 ps=128.6
+XM5B X1B VBCP PB VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.6 as=18.6 pd=128.6 ps=128.6
+XM7A PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.6 as=18.6 pd=128.6 ps=128.6
+XM7B PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * tail: fixed half from VBN, other half sensed from X1 (stage 1 common mode)
 * The sensing halves are replicas of the stage 2 nfets, so they also hold
 * X1 at the gate level that gives stage 2 its current.
-XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=7.0 as=7.0 pd=48.6 ps=48.6
-XM2A TAIL X1A VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.09 as=2.09 pd=15.0 ps=15.0
-XM2B TAIL X1B VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.09 as=2.09 pd=15.0 ps=15.0
+XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=64.6 ps=64.6
+XM2A TAIL X1A VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.78 as=2.78 pd=19.8 ps=19.8
+XM2B TAIL X1B VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.78 as=2.78 pd=19.8 ps=19.8
 
 * stage 2, nfet common source
-XM9A OUTP X1A VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XM9B OUTN X1B VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XM9A OUTP X1A VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.3 ad=13.1 as=13.1 pd=90.6 ps=90.6
+XM9B OUTN X1B VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.3 ad=13.1 as=13.1 pd=90.6 ps=90.6
 
 * stage 2 loads: fixed half on VBCM, other half on the CMFB output
 * VBCM comes from a replica of stage 2 driven by both stage 1 outputs, so the
 * loads carry what the nfets draw at any corner and the CMFB only trims it.
-XM9RA VBCM X1A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM9RB VBCM X1B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM11R VBCM VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM11A OUTP VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XM11B OUTN VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XM13A OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
-XM13B OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XM9RA VBCM X1A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM9RB VBCM X1B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM11R VBCM VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM11A OUTP VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
+XM11B OUTN VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
+XM13A OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
+XM13B OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 
 * stage 1 reset in track
 * The OTA is open loop in track with its inputs both at VTP, so stage 1 would
@@ -43,10 +43,10 @@ XM13B OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.6 ps
 XMXR X1A Q1 X1B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation with nulling resistors
-XRZA X1A ZA sky130_fd_pr__res_generic_po w=1 l=12
-XRZB X1B ZB sky130_fd_pr__res_generic_po w=1 l=12
-XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XRZA X1A ZA sky130_fd_pr__res_generic_po w=1 l=5
+XRZB X1B ZB sky130_fd_pr__res_generic_po w=1 l=5
+XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=41.08 l=41.08
+XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=41.08 l=41.08
 
 * wire loads (estimate)
 CWX1A X1A VSS 10f

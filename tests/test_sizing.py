@@ -149,7 +149,8 @@ def test_every_placement_has_a_value(sizing):
 def test_every_switch_has_a_cold_ron(sizing):
     _, data = sizing
     rons = data["quantities"]["ron_ss_cold"]["value"]
-    for name in ("input", "flip", "top plate", "output reset", "stage 1 reset", "CMFB"):
+    for name in ("input", "flip", "top plate", "output reset XMRN/XMRP", "stage 1 reset", "CMFB XM1",
+                 "CMFB XM2/XM4", "CMFB XM3/XM5"):
         assert any(key.startswith(name) for key in rons), f"no ss 0 C Ron for the {name} switch"
     assert all(math.isfinite(value) and value > 0 for value in rons.values())
 
@@ -253,21 +254,23 @@ def test_rounding():
     assert size.round_near(29.8504, 0.01) == pytest.approx(29.85)
 
 
-def write_triode(path, nfet, pfet):
-    """Conductance per um as functions of (Vgs, Vsb) for the lvt nfet and the pfet."""
+def write_triode(path, nfet, pfet, temperatures=(0,)):
+    """Conductance per um as functions of (Vgs, Vsb, temperature) for the lvt nfet and the lvt pfet."""
     text = "corner,temp_c,device,w_um,l_um,vds,vgs,vsb,ron_w,cgg_per_w,cjd_per_w\n"
-    for device, conductance in (("nfet_01v8_lvt", nfet), ("pfet_01v8", pfet)):
-        for gate in range(0, 19):
-            for body in range(0, 13):
-                vgs, vsb = gate / 10, body / 10
-                text += f"ss,0,{device},5,0.15,0.01,{vgs},{vsb},{1 / conductance(vgs, vsb)},1e-15,5e-16\n"
+    for temperature in temperatures:
+        for device, conductance in (("nfet_01v8_lvt", nfet), ("pfet_01v8_lvt", pfet)):
+            for gate in range(0, 19):
+                for body in range(0, 19):
+                    vgs, vsb = gate / 10, body / 10
+                    ron = 1 / conductance(vgs, vsb, temperature)
+                    text += f"ss,{temperature},{device},5,0.15,0.01,{vgs},{vsb},{ron},1e-15,5e-16\n"
     path.write_text(text)
     return size.load_table(path, size.TABLE_COLUMNS["triode.csv"])
 
 
 def test_triode_body_bias_enters(tmp_path):
-    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb: 1e-3 * vgs - 5e-4 * vsb + 1e-3,
-                         lambda vgs, vsb: 1e-9)
+    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb, temperature: 1e-3 * vgs - 5e-4 * vsb + 1e-3,
+                         lambda vgs, vsb, temperature: 1e-9)
     point = size.triode_point(table, "ss", "nfet_01v8_lvt", 0.75, 0.35)
     assert point["conductance"] == pytest.approx(1e-3 * 0.75 - 5e-4 * 0.35 + 1e-3, rel=1e-6)
 
@@ -276,6 +279,61 @@ def test_triode_body_bias_enters(tmp_path):
     assert ron == pytest.approx(1 / (4 * (1e-3 * 0.8 - 5e-4 * 0.9 + 1e-3)), rel=1e-6)
     with pytest.raises(size.SizingError):
         size.triode_point(table, "ss", "nfet_01v8_lvt", 2.5, 0.0)
+
+
+def test_triode_temperature_is_selected(tmp_path):
+    table = write_triode(tmp_path / "triode.csv", lambda vgs, vsb, temperature: 1e-4 * (vgs + 0.5) * (1 + temperature / 85),
+                         lambda vgs, vsb, temperature: 1e-9, temperatures=(0, 85))
+    assert size.switch_ron(table, "nfet_01v8_lvt", 0.5, 0.0, 2.0) == pytest.approx(5e3, rel=1e-6)
+    assert size.switch_ron(table, "nfet_01v8_lvt", 0.5, 0.0, 2.0, temperature=85.0) == pytest.approx(2.5e3, rel=1e-6)
+    with pytest.raises(size.SizingError, match="no table rows"):
+        size.switch_ron(table, "nfet_01v8_lvt", 0.5, 0.0, 2.0, temperature=27.0)
+
+
+def gate_table(tmp_path):
+    # nfet Vgs, pfet Vsg and either body term enter differently, so a swapped terminal changes the answer
+    return write_triode(tmp_path / "triode.csv",
+                        lambda vgs, vsb, temperature: 1e-5 + 1e-4 * vgs + 2e-5 * vsb,
+                        lambda vgs, vsb, temperature: 2e-5 + 5e-5 * vgs - 1e-5 * vsb)
+
+
+def test_gate_ron_uses_each_device_terminals(tmp_path):
+    table = gate_table(tmp_path)
+
+    # 4/8 um at 1.0 V from 1.7 V: nfet Vgs 0.7 V, Vsb 1.0 V, pfet Vsg 1.0 V, body 0.7 V above the source
+    nfet = 1e-5 + 1e-4 * 0.7 + 2e-5 * 1.0
+    pfet = 2e-5 + 5e-5 * 1.0 - 1e-5 * 0.7
+    assert size.gate_ron(table, 4.0, 8.0, 1.0, 1.7) == pytest.approx(1 / (4 * nfet + 8 * pfet), rel=1e-6)
+    assert size.gate_ron(table, 4.0, 0.0, 1.0, 1.7) == pytest.approx(1 / (4 * nfet), rel=1e-6)
+    with pytest.raises(size.SizingError):
+        size.gate_ron(table, 4.0, 8.0, 2.0, 1.7)
+
+
+def test_gate_worst_finds_the_middle(tmp_path):
+    # the nfet dies at 1.1 V and the pfet starts at 0.6 V, so 2/1 um is weakest at 1.1 V
+    table = write_triode(tmp_path / "triode.csv",
+                         lambda vgs, vsb, temperature: 1e-9 + 1e-4 * max(vgs - 0.6, 0.0),
+                         lambda vgs, vsb, temperature: 1e-9 + 1e-4 * max(vgs - 0.6, 0.0))
+    level, ron = size.gate_worst(table, 2.0, 1.0, 0.65, 1.4, 1.7)
+    assert level == pytest.approx(1.1, abs=1e-6)
+    assert ron == pytest.approx(1 / (1e-4 * 0.5 + 3e-9), rel=1e-6)
+
+    # the mirror image is weakest at the low end
+    level, ron = size.gate_worst(table, 1.0, 2.0, 0.65, 1.4, 1.7)
+    assert level == pytest.approx(0.65, abs=1e-6)
+    assert ron == pytest.approx(1 / (1e-4 * 0.45 + 2e-4 * 0.05 + 3e-9), rel=1e-6)
+    with pytest.raises(size.SizingError, match="empty level range"):
+        size.gate_worst(table, 2.0, 1.0, 1.4, 0.65, 1.7)
+
+
+def test_track_budget():
+    # 23 ns to 1e-4 with 2 pF: tau 2.497 ns, so 1248.6 ohm in all
+    assert size.track_limit(23e-9, 1e-4, 2e-12, 600.0) == pytest.approx(23e-9 / (2e-12 * math.log(1e4)) - 600,
+                                                                       rel=1e-9)
+    assert size.track_limit(23e-9, 1e-4, 2e-12, 600.0) == pytest.approx(648.6, abs=0.1)
+    assert size.track_error(23e-9, 1150.0, 2e-12) == pytest.approx(math.exp(-10), rel=1e-9)
+    with pytest.raises(size.SizingError):
+        size.track_limit(23e-9, 1e-4, 2e-12, 1300.0)
 
 
 def write_passives(path):

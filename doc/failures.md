@@ -15,13 +15,24 @@ The settling bench at tt gave 0.197% with 4 or 16 warm-up periods, and 0.103% at
 The first hold-phase AC circuit tied the top plates to fixed levels through 1 GH inductors. That opened the differential loop at DC, so the operating point depended on the OTA's offset times its open-loop gain, and the outputs sat 96 mV (then 819 mV, after an unrelated change) from their transient levels. Fix: the top plates follow the bottom plates' difference through controlled sources behind the inductors (their charge law), and CMC follows the switched-capacitor law. The outputs then sit within 2 mV of the transient. The laws are held off during the reference transient in the same deck, where the inductor loop stopped the time step.
 
 ## Trim step a third of its target
-The trim bench at tt (10 samples) gave a step of 0.33 to 0.38 mV and a range of 5.1 to 5.9 mV against 0.98 to 1.10 mV and 15 mV. The unit resistor had been set for an input pair at lower gm. Fix: XRU shortened from 120 um to 40 um, about three times the unit current.
+The trim bench at tt (10 samples) gave a step of 0.33 to 0.38 mV and a range of 5.1 to 5.9 mV against 0.98 to 1.10 mV and 15 mV. The unit resistor had been set for an input pair at lower gm. Fix: XRU shortened from 120 um to 40 um, about three times the unit current. The step then rose only 2.78 times, since the resistor's end resistance does not scale, and 12 of 30 samples at tt, ss_hot and ff_cold fell below the 15 mV range (worst 14.25 mV). Fix: XRU 37 um, from the measured step.
 
 ## Trim reference loop margin
 The reference loop of the trim DAC showed 1.2 dB of closed-loop peaking at tt, 52 degrees as a two-pole loop, against the project's 55-degree row. Fix: 1 pF of MIM on the amplifier output (GR) instead of 0.2 pF. The peaking disappeared, which as a two-pole loop means at least 65.5 degrees.
 
-## Output common mode 50 mV low
-The function bench at tt held the output common mode 52 mV below VCM. Stage 2 carried more current than its pfet loads at VBCM, because the stage 1 sense halves of the tail (XM2A/B) set the stage 1 output level at a higher current density than planned. Fix in progress: the sense halves were widened from 4 um to 4.8 um (the current ratio that gives stage 2 its planned current), and the figure is carried by the function bench.
+## Output common mode off by 50 to 240 mV
+The function bench at tt held the output common mode 52 mV below VCM. The switched-capacitor CMFB forces CMC - VBCM to equal the output common mode less VCM, so any mismatch between the stage 2 nfets' current and what their pfet loads carry at VBCM shows up one for one at the output. VBCM first came from a bias replica, while the stage 2 current followed the stage 1 output level set by the tail sense halves. Fix: VBCM now comes from a replica of stage 2 inside the OTA (XM9RA/B with XM11R), driven by both stage 1 outputs. At replica width 3 um the common mode sat 110 mV low at tt because XM9 runs at a higher Vds than its replica, so the replica is 4 um, which holds tt within 16 mV.
+
+At ss_cold the common mode then drifted 0.2 V high during the hold and moved with the held level. The refresh switches on the output side were lvt nfets, which open above about 1 V at ss_cold and 1.7 V, so the refresh capacitors never reached the outputs. Fix: lvt transmission gates (pfet_01v8_lvt has |Vth| near 0.5 V at ss_cold, against 0.85 V for pfet_01v8). ss_cold still sits 60 to 110 mV high, which the function bench prints as out_cm_mv.
+
+## Bias stuck in a low state at ss_cold
+After the supply ramp at ss_cold, VBN settled at 0.61 V instead of 0.84 V, VTP at 0.49 V, and the OTA tail at 0 V, so the function bench held nothing (505 mV error). The start-up sensing nfet (w = 2 um) was too weak at VBN = 0.61 V to pull SU down against its pfet pull-up, so the injector stayed on, and being strong it held VBP at VBN. Fix: the sensing nfet is 8 um wide, the injector 0.42/2 um, and the pull-up 0.42/12 um. A pfet_01v8 of 20 um length has a model bin that fails its parameter check at ss (Pclm negative), so 12 um is used. The bias alone now starts at tt, ss 0 C, ss 85 C and ff 0 C.
+
+## Output reset overpowered at ss_cold
+At ss_cold the outputs still differed by 0.4 V at the end of track. The stage 1 reset (2 um) left 11 mV between X1A and X1B, which stage 2 multiplied, and the lvt nfet output reset is nearly off at an output common mode near 1.1 V. Fix: stage 1 reset 4 um and an lvt transmission gate for the output reset.
+
+## Held error of 5 mV at ss_hot
+The function bench at ss_hot held -0.4950 V for -0.5 V. The hold settled well before its end, but the top plates differed by 3.3 mV at the sampling instant. With VTP near 1.07 V only about 0.6 V of gate drive is left for the top-plate switches, and at 10 um their Ron was near 1.7 kohm, so the track time constant was about 4.6 ns against 23 ns of track. Fix: 60 um top-plate switches and a larger P1E driver. The held error at ss_hot fell to 0.19 mV.
 
 ## Noise
 The noise bench at tt, 85 C, gave SNR 63.8 dB against 66 dB with Cc = 1.2 pF: OTA output noise 4.6e-8 V² and kT/C 6.0e-9 V². The output noise density stays flat at about 5e-17 V²/Hz out to 500 MHz, beyond the loop's 255 MHz unity gain, because the output stage's own noise is no longer suppressed there and the 1 GHz integration limit counts it. Attempt 1: Cc 1.2 pF to 1.8 pF with stage 1 current raised by 1.5 times (GBW kept), and stage 2 pfet loads at a quarter of their W/L to halve their gm. SNR rose to 64.7 dB, but the pfet loads then needed 1.6 V of Vsg (VBCM at 0.2 V), which leaves no headroom at 1.7 V, so the loads went back to W/L = 30.
