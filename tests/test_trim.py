@@ -287,8 +287,8 @@ def test_fixture_keeps_header_parameters(tmp_path):
     assert ".param vdd=" not in deck and ".param vcm=" not in deck
     assert ".param fclk=20e6" in deck
     assert deck.index(str(header)) < deck.index(str(CELLS)) < deck.index(str(STANDIN))
-    assert "XDUT vdd 0 vcm inp inn outp outn p1 p1e p2 trim0 trim1 trim2 trim3 trim4 hawtrak" in deck
-    assert "VTRIM4 trim4 0 {vdd*trim_b4}" in deck
+    assert 'benches/clocks.inc"' in deck and 'benches/load.inc"' in deck
+    assert ".ic v(xdut.cmc)={cmcic} v(outp)={vcm} v(outn)={vcm}" in deck
 
 
 def test_fixture_fills_missing_parameters(tmp_path):

@@ -17,6 +17,7 @@ SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 # starts on its own.
 
 # Parameters that the fixture defines when the header leaves them out
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 DEFAULT_PARAMETERS = {"vdd": "1.8", "vcm": "0.9", "fclk": "20e6"}
 
 SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -74,8 +75,8 @@ def fixture_deck(header, netlist, top):
     lines += [
         ".param tclk=0",
         ".param cmcic=0.5",
-        ".include benches/clocks.inc",
-        ".include benches/load.inc",
+        f'.include "{BENCHES / "clocks.inc"}"',
+        f'.include "{BENCHES / "load.inc"}"',
         "VDD vdd 0 {vdd}",
         "VCM vcm 0 {vcm}",
         "",

@@ -18,6 +18,12 @@ XMT2 OUTP TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=4 ad=0.1218 as=0.12
 XMT3 OUTP TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT4 OUTP TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* CMFB nets that the procedure presets and reads, held by dividers here
+XRC1 VDD CMC VSS sky130_fd_pr__res_high_po w=1 l=20
+XRC2 CMC VSS VSS sky130_fd_pr__res_high_po w=1 l=20
+XRB1 VDD VBCM VSS sky130_fd_pr__res_high_po w=1 l=30
+XRB2 VBCM VSS VSS sky130_fd_pr__res_high_po w=1 l=20
+
 * fixed sink
 XMF OUTN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends hawtrak
