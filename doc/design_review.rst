@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was drawn. Each finding below gives the
    * - 5
      - 1.6 mW for the OTA cannot drive 1.5 pF a side at the required bandwidth.
      - medium
-     - The OTA runs 1.5 to 1.9 mW. The power bench prints a per-block table.
+     - The macro draws 3.7 mW at tt (power bench, schematic), within the 4.5 mW row. The power bench prints a per-block table.
      - ``power`` (``power_mw``, block table in its log).
    * - 6
      - Auxiliary bootstrap devices in a p-well tied to the input forward-bias against the discharged capacitor plate in hold.
@@ -75,7 +75,7 @@ The plan was reviewed before any circuit was drawn. Each finding below gives the
    * - 13
      - Mid-rail switches are starved at ss_cold: a plain nfet passing 0.9 V from 1.7 V has about 0.1 V of overdrive.
      - high
-     - The flip switches use the same constant-Vgs bootstrap as the input switches, because no plain device or transmission gate passes 1.15 V at ss_cold. The top-plate switches are lvt devices in a p-well tied to VTP. The output reset is helped by a stage 1 reset switch.
+     - The flip switches use the same constant-Vgs bootstrap as the input switches, because no plain device or transmission gate passes 1.15 V at ss_cold. The top-plate switches are 60 um lvt devices in a p-well tied to VTP. The output reset and the CMFB refresh switches are lvt transmission gates (pfet_01v8_lvt has |Vth| near 0.5 V at ss_cold), and a stage 1 reset switch keeps the OTA from overpowering the output reset.
      - ``sfdr``, ``settling`` and ``stability`` at ss_cold; Ron at ss_cold printed by ``design/size.py``. The crossings run is not done yet (signoff/pending).
    * - 14
      - At gm/ID of 12 to 14 a 150 V/us slew line forces an OTA near 2.4 mW.

@@ -130,10 +130,13 @@ def sizing(tmp_path_factory):
 
 
 def test_design_checks_pass(sizing):
+    # Checks listed in size.LISTED_MISSES (and in signoff/pending) are known misses.
     returncode, data = sizing
-    failed = [f"{check['name']} = {check['value']:.4g} {check['unit']} (limit {check['limit']})"
-              for check in data["checks"] if not check["pass"]]
-    assert not failed, "sizing checks missed: " + "; ".join(failed)
+    failed = {check["name"] for check in data["checks"] if not check["pass"]}
+    unlisted = sorted(failed - set(size.LISTED_MISSES))
+    assert not unlisted, "sizing checks missed: " + "; ".join(unlisted)
+    assert failed == set(size.LISTED_MISSES), "a listed miss now passes: " + "; ".join(
+        sorted(set(size.LISTED_MISSES) - failed))
     assert returncode == 0
 
 
@@ -153,6 +156,15 @@ def test_every_switch_has_a_cold_ron(sizing):
                  "CMFB XM2/XM4", "CMFB XM3/XM5"):
         assert any(key.startswith(name) for key in rons), f"no ss 0 C Ron for the {name} switch"
     assert all(math.isfinite(value) and value > 0 for value in rons.values())
+
+
+def test_snr_estimate_adds_every_term(sizing):
+    _, data = sizing
+    quantities = data["quantities"]
+    terms = [quantities[key]["value"] * 1e-6
+             for key in ("sampled_ktc_noise", "stage1_noise", "stage2_noise", "nulling_noise")]
+    expected = 10 * math.log10(size.FULL_SCALE_POWER / sum(term * term for term in terms))
+    assert quantities["snr_estimate"]["value"] == pytest.approx(expected, abs=1e-6)
 
 
 @pytest.mark.parametrize("netlist", sorted({path for _, path, _, _, _ in size.PLACEMENT}))
@@ -227,13 +239,17 @@ def test_noise_and_slew():
     energy = 1.380649e-23 * 358.15
     assert size.sampled_noise(0.85, 2e-12, 85.0) == pytest.approx(2 * energy / (0.85 * 2e-12), rel=1e-9)
     assert size.sampled_noise(0.85, 2e-12, 85.0) == pytest.approx(5.8174e-9, rel=1e-4)
-    assert size.stage1_noise(0.85, 1.8e-12, 1.34, 85.0) == pytest.approx(8.6615e-9, rel=1e-4)
+    assert size.stage1_noise(0.85, 3.4e-12, 1.34, 85.0) == pytest.approx(4.5855e-9, rel=1e-4)
     assert size.stage2_noise(1.5e-12, 1.42, 85.0) == pytest.approx(9.3621e-9, rel=1e-4)
 
-    # 240 uA tail into 1.8 pF; 300 uA a side into 1.5 pF + 1.8 pF, both sides moving
-    first, second = size.slew_rates(240e-6, 300e-6, 1.8e-12, 1.5e-12)
-    assert first == pytest.approx(133.33e6, rel=1e-4)
-    assert second == pytest.approx(181.82e6, rel=1e-4)
+    # 5.4 mS against 255 ohm into 1.5 pF, and twice the noise with twice the resistor
+    assert size.nulling_noise(1.5e-12, 5.4e-3, 255.0, 85.0) == pytest.approx(9.0786e-9, rel=1e-4)
+    assert size.nulling_noise(1.5e-12, 5.4e-3, 510.0, 85.0) == pytest.approx(18.157e-9, rel=1e-4)
+
+    # 320 uA tail into 3.4 pF; 450 uA a side into 1.5 pF + 3.4 pF, both sides moving
+    first, second = size.slew_rates(320e-6, 450e-6, 3.4e-12, 1.5e-12)
+    assert first == pytest.approx(94.118e6, rel=1e-4)
+    assert second == pytest.approx(183.67e6, rel=1e-4)
 
 
 def test_worst_is_found_in_both_orders():

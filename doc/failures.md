@@ -35,4 +35,21 @@ At ss_cold the outputs still differed by 0.4 V at the end of track. The stage 1 
 The function bench at ss_hot held -0.4950 V for -0.5 V. The hold settled well before its end, but the top plates differed by 3.3 mV at the sampling instant. With VTP near 1.07 V only about 0.6 V of gate drive is left for the top-plate switches, and at 10 um their Ron was near 1.7 kohm, so the track time constant was about 4.6 ns against 23 ns of track. Fix: 60 um top-plate switches and a larger P1E driver. The held error at ss_hot fell to 0.19 mV.
 
 ## Noise
-The noise bench at tt, 85 C, gave SNR 63.8 dB against 66 dB with Cc = 1.2 pF: OTA output noise 4.6e-8 V² and kT/C 6.0e-9 V². The output noise density stays flat at about 5e-17 V²/Hz out to 500 MHz, beyond the loop's 255 MHz unity gain, because the output stage's own noise is no longer suppressed there and the 1 GHz integration limit counts it. Attempt 1: Cc 1.2 pF to 1.8 pF with stage 1 current raised by 1.5 times (GBW kept), and stage 2 pfet loads at a quarter of their W/L to halve their gm. SNR rose to 64.7 dB, but the pfet loads then needed 1.6 V of Vsg (VBCM at 0.2 V), which leaves no headroom at 1.7 V, so the loads went back to W/L = 30.
+The noise bench at tt, 85 C, gave SNR 63.8 dB against 66 dB with Cc = 1.2 pF: OTA output noise 4.6e-8 V² and kT/C 6.0e-9 V². The output noise density stayed flat at about 5e-17 V²/Hz out to 500 MHz, beyond the loop's 255 MHz unity gain, and the 1 GHz integration limit counts all of it.
+
+Attempt 1: Cc 1.2 pF to 1.8 pF with the stage 1 current raised by 1.5 times (GBW kept), and the stage 2 pfet loads at a quarter of their W/L to halve their gm. SNR rose to 64.7 dB, but the pfet loads then needed 1.6 V of Vsg (VBCM at 0.2 V), which leaves no headroom at 1.7 V, so the loads went back to W/L = 30.
+
+A per-device breakdown (ngspice .noise with a points-per-summary value) then showed the noise split between the input pair (36%), the stage 2 nfets (25%) and the nulling resistors (20%). The last two behave like kT/C terms, so more transconductance does not lower them.
+
+Attempt 2: stage 2 at 1.5 times its current and the nulling resistors from 612 ohm to about 250 ohm. SNR 65.2 dB at tt.
+
+Attempt 3: Cc raised to 3.4 pF a side, with the stage 1 current raised by 4/3 to keep the loop bandwidth. SNR 66.3 dB at tt, 66.1 dB at ff_cold and 66.5 dB at ss_hot and ss_cold, all at 85 C. The margin is small, and the row passes.
+
+## CMFB refresh stuck at ss_cold
+With the larger OTA, the function bench at ss_cold gave 56 mV of held error and an output common mode 0.37 V high. The refresh capacitors' VCM-side switch, a 0.42 um lvt nfet, is nearly off when it passes 0.9 V at ss_cold, so the refresh plate stayed near 1.2 V through track. Fix: lvt transmission gates on the VCM side too. The held error at ss_cold fell to 0.05 mV.
+
+## Oxide stress in the bootstrap
+The stress bench put 2.04 V across XMNH (the pull-down of H, gate CK) at the start of track at ss_cold, because H still rides on the boosted CT while CK is low. Attempt 1: a cascode (XMNHC, gate VDD) over XMNH. That device's stress fell below VDD, and its body was moved to VSS after its gate-to-body stress showed 2.06 V when CB dipped below ground. The worst stress is now the gate discharge cascode XMNC, 2.04 V from drain to source at the start of hold: G rides at VIN + 0.9 VDD, up to 2.7 V, while a cascode with its gate at VDD holds its source only near VDD - Vth, so the two-device discharge to ground cannot keep every Vds below VDD for inputs above about VDD - Vth. The fix is to discharge G into the capacitor's bottom plate, which sits at the input in track, and that part of the bootstrap is still to be redesigned. The oxide_stress row stays open with -335 mV at ss_cold.
+
+## Junction forward bias
+The stress bench shows up to 0.72 V of forward bias (ff_cold). During the supply ramp the boost capacitor's n-well (CT, the body of the precharge pfet) lags VDD until that pfet turns on, near 1 V of supply. Holding every phase low during the ramp (bench clocks with tracking = 0), so the capacitors precharge as in the chip, lowered it from 1.03 V to 0.62 V at ss_cold. At the start of each hold a top plate still dips up to 0.43 V below its VTP p-well. The project's 300 mV row stays open.
