@@ -110,9 +110,12 @@ SWITCH_WIDTH_STEP = 1.0  # um, switch widths round up to this
 TRIM_REFERENCE_UNITS = 16  # unit devices in the reference branch
 TRIM_RESISTOR_WIDTH = 0.35  # um, narrowest res_high_po, the most resistance per area
 # The step scales with 1/R of the unit resistor. The signoff trim bench, 10 mismatch samples at each of
-# tt, ss_hot and ff_cold with XRU l = 40 um, measured step_mv from 0.9192 mV (ff_cold) to 1.0645 mV (ss_hot).
-MEASURED_TRIM_LENGTH = 40.0  # um
-MEASURED_TRIM_STEPS = (0.9192e-3, 1.0645e-3)  # V, smallest and largest sample
+# tt, ss_hot and ff_cold with XRU l = 37 um and the 3.4 pF OTA, measured step_mv from 0.8177 mV to 0.9514 mV.
+MEASURED_TRIM_LENGTH = 37.0  # um
+MEASURED_TRIM_STEPS = (0.8177e-3, 0.9514e-3)  # V, smallest and largest sample
+# The step rose 2.78 times, not the 2.95 times of 1/R, when XRU went from 120 um to 40 um, so the
+# range is aimed 5% above the row; more would push the largest step past TRIM_STEP_MAX.
+TRIM_RANGE_MARGIN = 1.05
 TRIM_RANGE_MIN = 15e-3  # V, the trim_range row
 TRIM_STEP_MAX = 1.2e-3  # V, half a step leaves 0.4 mV of the 1 mV trimmed_offset row for drift
 TRIM_CODES_PER_HALF = 15.5  # steps from code 0 or 31 to the midpoint between 15 and 16
@@ -996,7 +999,7 @@ def trim(passives, report, sigma):
                f"smallest sample at l = {MEASURED_TRIM_LENGTH:g} um, {verdict} the {TRIM_RANGE_MIN * 1e3:g} mV row")
 
     # size the unit resistor so the smallest sample still spans the range
-    step = TRIM_RANGE_MIN / TRIM_CODES_PER_HALF
+    step = TRIM_RANGE_MARGIN * TRIM_RANGE_MIN / TRIM_CODES_PER_HALF
     raw = trim_length(passives, smallest, step)
     # Round down, because a longer resistor gives a smaller step and so less range.
     length = report.add("trim_resistor_length", round_down(raw, RESISTOR_LENGTH_STEP), "um",
@@ -1038,6 +1041,8 @@ LISTED_MISSES = {
                              "first-cut target; the stability bench shows 148 MHz at tt",
     "slew_stage1": "320 uA of tail into 3.4 pF gives 94 V/us against the 100 V/us line; "
                    "the settling row holds at every corner",
+    "trim_step": "the step spreads 16% over the corners, so a step that spans 15 mV at the smallest "
+                 "corner is 1.205 mV at the largest, just over the 1.2 mV budget",
 }
 
 

@@ -7,7 +7,7 @@ XMA2 GR VCM AT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMA3 DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA4 GR DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAT AT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRU RT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37
+XRU RT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29
 XCGR GR VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * reference branch, 16 units

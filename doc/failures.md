@@ -53,3 +53,8 @@ The stress bench put 2.04 V across XMNH (the pull-down of H, gate CK) at the sta
 
 ## Junction forward bias
 The stress bench shows up to 0.72 V of forward bias (ff_cold). During the supply ramp the boost capacitor's n-well (CT, the body of the precharge pfet) lags VDD until that pfet turns on, near 1 V of supply. Holding every phase low during the ramp (bench clocks with tracking = 0), so the capacitors precharge as in the chip, lowered it from 1.03 V to 0.62 V at ss_cold. At the start of each hold a top plate still dips up to 0.43 V below its VTP p-well. The project's 300 mV row stays open.
+
+## Trimmed offset drifts at 85 C in the ff corner
+With the noise redesign, gm1 rose and the trim step fell to 0.82 to 0.95 mV, so the range fell to 12.7 mV (full sign-off run, 30 samples at l = 37 um). Fix: XRU 29 um, aimed 5% above the 15 mV row from the measured step. The trim bench then gave a range of 15.8 mV or more at tt, ss_hot and ff_cold.
+
+The trimmed offset still reaches 1.83 mV at ff_cold (3 of 10 samples, trim bench). In those samples the offset at the chosen code moves by about 1.3 mV between 27 C and 85 C. The same sample run with 10 clock periods a trial instead of 4 gave -1.35 mV against -1.37 mV at 85 C, so the drift is real and not a settling artefact. Its cause is not found yet. The input pair runs in weak inversion (gm/ID near 19) while the pfet loads are in strong inversion, so the share of the load mismatch in the input-referred offset changes with temperature, which is the first suspect. The row stays open.
