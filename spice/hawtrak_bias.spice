@@ -1,7 +1,7 @@
 * Hawtrak bias
 .subckt hawtrak_bias VBN VBP VBCN VBCP VBT VTP VDD VSS
 
-* constant-gm core, 1:4, 20 uA a branch
+* constant-gm core, 1:4; XRB sets about 29 uA a branch at tt, and every mirror below scales from it
 XMB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 VBP VBN RS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRB RS VSS VSS sky130_fd_pr__res_high_po w=1 l=10
