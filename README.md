@@ -42,22 +42,22 @@ In track (P1) each input is sampled onto a 2 pF MIM capacitor through a constant
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from one whole `signoff run signoff/hawtrak.toml` on 2026-12-22 at the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V), except the two trim rows, which come from `signoff sim signoff/hawtrak.toml trim` at tt, ss_hot and ff_cold after the trim resistor was shortened. Worst is the worst corner or sample.
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from the whole `signoff run signoff/hawtrak.toml` that `bash .ci/run` made on a fresh clone on 2026-12-22, at the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V) and 10 mismatch samples a corner for the trim rows. Worst is the worst corner or sample.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.34 mV | tt | met |
-| Held error, full-scale staircase (function) | at most 1 mV | 0.45 mV | ff_cold | met |
-| SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 62.1 dB | ss_hot | met on the schematic; the row asks for the core extracted |
+| Held error, full-scale staircase (function) | at most 1 mV | 0.56 mV | ff_cold | met |
+| SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 62.0 dB | ss_hot | met on the schematic; the row asks for the core extracted |
 | Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.021 % | ss_hot | met |
-| Settling error at 40 MS/s (stretch) | at most 0.1 % | 1.49 % | ss_hot | missed, stretch |
+| Settling error at 40 MS/s (stretch) | at most 0.1 % | 1.50 % | ss_hot | missed, stretch |
 | Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 1.83 mV | ff_cold, sample 6 | missed, listed in signoff/pending |
 | Trim range (trim_range) | at least 15 mV | 15.78 mV | ss_hot, sample 1 | met |
-| Differential phase margin (phase_margin) | at least 55 deg | 82.8 deg | ff_cold | met |
-| Common-mode phase margin (cm_phase_margin) | at least 55 deg | 107.8 deg | ss_cold | met |
+| Differential phase margin (phase_margin) | at least 55 deg | 83.7 deg | ff_cold | met |
+| Common-mode phase margin (cm_phase_margin) | at least 55 deg | 107.7 deg | ss_cold | met |
 | Bias start-up (startup) | at most 5 us | 0.55 us | ss_hot | met |
-| SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.08 dB | ff_cold | met |
-| Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 3.74 mW | tt | met |
+| SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.11 dB | ff_cold | met |
+| Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 3.90 mW | tt | met |
 | Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -333 mV | ss_hot | missed, listed in signoff/pending |
 | Reverse junction margin (junction_stress) | at least 0 mV | 730 mV | ss_cold | met |
 | Model against transistors (model_agreement) | at most 0.5 mV | not built | | listed in signoff/pending |
@@ -68,9 +68,9 @@ The project's own rows:
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Held levels of the wrong sign | 0 | 0 | every corner | met |
-| Hold-phase operating point against the transient | at most 20 mV | 0.62 mV | ss_hot | met |
+| Hold-phase operating point against the transient | at most 20 mV | 0.63 mV | ss_hot | met |
 | Sign of the differential loop gain | at least 0 | +1 | every corner | met |
-| OTA tail Vds less Vdsat in hold | at least 50 mV | 147 mV | ss_cold | met |
+| OTA tail Vds less Vdsat in hold | at least 50 mV | 175 mV | ss_hot | met |
 | Trim reference loop margin, from closed-loop peaking | at least 55 deg | at least 65.5 deg (no peaking) | every corner | met |
 | Output common mode within 5 mV from uncharged CMFB and either rail | at most 5 us | 1.95 us | ss_hot | met |
 | Junction forward bias over both phases and the ramp | at most 300 mV | 718 mV | ff_cold | missed, listed in signoff/pending |
