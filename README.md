@@ -96,6 +96,6 @@ trim/hawtrak_trim_search.py is the production procedure that sets a part's trim 
 
 ## Notes
 
-- One sfdr run at tt (132 clock periods of the whole macro) took 368 CPU-seconds, about 2.8 s a period, on the first-cut netlist.
+- One sfdr run at tt (132 clock periods of the whole macro) took 368 CPU-seconds, about 2.8 s a period, on the first-cut netlist. The whole of `bash .ci/run` took about 21 minutes on 8 cores, most of it the trim rows (30 samples of 11 transients) and the sfdr rows.
 - Every figure in this file comes from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 - The design's failures and their fixes are kept in doc/failures.md, and the design review's findings in doc/design_review.rst.
