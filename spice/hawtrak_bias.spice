@@ -31,7 +31,7 @@ XMN3 VTP VTP NT VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54
 XRT NT VSS VSS sky130_fd_pr__res_high_po w=1 l=40
 XCVTP VTP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* VBT for the trim reference amplifier, 5 uA
+* VBT for the trim reference amplifier, a quarter of a bias branch
 XMP5 VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN5 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -9,7 +9,7 @@ XM1B TRN VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd
 XM3A X1A VBCN TRP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XM3B X1B VBCN TRN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* pfet cascoded loads, 6x the bias branch
+* pfet cascoded loads, 8x the bias branch
 XM5A X1A VBCP PA VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.6 as=18.6 pd=128.6 ps=128.6
 XM5B X1B VBCP PB VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.6 as=18.6 pd=128.6 ps=128.6
 XM7A PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.6 as=18.6 pd=128.6 ps=128.6
