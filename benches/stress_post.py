@@ -192,9 +192,24 @@ def junctions(model, nodes):
     raise Failure(f"{model} is neither an nfet nor a pfet")
 
 
+RANKED = 5
+WINDOWS = ("ramp", "track", "hold", "edges")
+
+
 def worse(held, stress, path, pair, time):
     point = int(np.argmax(stress))
     return (stress[point], (path, pair, time[point])) if stress[point] > held[0] else held
+
+
+def ranking(peaks, count=RANKED):
+    """The worst pair of each device, worst device first, at most count of them."""
+    best = {}
+    for value, where in peaks:
+        if where is None or not np.isfinite(value):
+            continue
+        if where[0] not in best or value > best[where[0]][0]:
+            best[where[0]] = (value, where)
+    return sorted(best.values(), key=lambda entry: (-entry[0], entry[1][0]))[:count]
 
 
 def measure(folder):
@@ -216,32 +231,39 @@ def measure(folder):
     if supply <= 0:
         raise Failure(f"the final supply is {supply:g} V")
 
-    # Split the run into its windows
+    # Split the run into its windows; edges are the gaps between the phases
     ramped = int(np.argmax(volts["vdd"] >= 0.99 * supply))
     after = np.arange(len(time)) >= ramped
-    windows = {
-        "ramp": ~after,
-        "track": after & (volts["p1"] > volts["vdd"] / 2),
-        "hold": after & (volts["p2"] > volts["vdd"] / 2),
-    }
+    track = after & (volts["p1"] > volts["vdd"] / 2)
+    hold = after & (volts["p2"] > volts["vdd"] / 2)
+    windows = {"ramp": ~after, "track": track, "hold": hold, "edges": after & ~track & ~hold}
     for window, inside in windows.items():
         if not inside.any():
             raise Failure(f"the {window} window holds no time point")
 
-    # Collect the worst of each stress
+    # Collect each device's worst stress in every window
     oxide, reverse = (-np.inf, None), (-np.inf, None)
     forward = {window: (-np.inf, None) for window in ("all", *windows)}
-    windows["all"] = np.ones_like(after)
+    peaks = {(kind, window): [] for kind in ("oxide", "forward") for window in windows}
     for path, model, nodes in devices:
         if FET.fullmatch(model):
             for first, second in OXIDE_PAIRS:
-                oxide = worse(oxide, np.abs(volts[nodes[first]] - volts[nodes[second]]), path, f"{first}-{second}", time)
+                stress = np.abs(volts[nodes[first]] - volts[nodes[second]])
+                oxide = worse(oxide, stress, path, f"{first}-{second}", time)
+                for window, inside in windows.items():
+                    peaks["oxide", window].append(worse((-np.inf, None), np.where(inside, stress, -np.inf), path, f"{first}-{second}", time))
         for pair, high, low in junctions(model, nodes):
             bias = volts[high] - volts[low]
             reverse = worse(reverse, bias, path, pair, time)
+            forward["all"] = worse(forward["all"], -bias, path, pair, time)
             for window, inside in windows.items():
-                forward[window] = worse(forward[window], np.where(inside, -bias, -np.inf), path, pair, time)
-    return supply, oxide, reverse, forward
+                peak = worse((-np.inf, None), np.where(inside, -bias, -np.inf), path, pair, time)
+                forward[window] = peak if peak[0] > forward[window][0] else forward[window]
+                peaks["forward", window].append(peak)
+    ranked = {key: ranking(found) for key, found in peaks.items()}
+    for window in windows:
+        ranked["forward", window] = [entry for entry in ranked["forward", window] if entry[0] > 0]
+    return supply, oxide, reverse, forward, ranked
 
 
 def describe(value, where):
@@ -258,7 +280,7 @@ def main(arguments):
         else:
             raise Failure("no folder given and SIGNOFF_DIR is not set")
         print(f"stress_post: reading {folder / 'run.sp'} and {folder / 'stress.raw'}", flush=True)
-        supply, oxide, reverse, forward = measure(folder)
+        supply, oxide, reverse, forward, ranked = measure(folder)
     except Failure as error:
         print(f"stress_post: {error}", file=sys.stderr)
         return 1
@@ -266,13 +288,22 @@ def main(arguments):
     print(f"stress_post: final supply {supply:.4f} V")
     print(f"stress_post: worst oxide stress {describe(*oxide)}")
     print(f"stress_post: worst reverse junction {describe(*reverse)}")
-    for window in ("all", "ramp", "track", "hold"):
+    for window in ("all", *WINDOWS):
         value, where = forward[window]
         span = "over the run" if window == "all" else f"in the {window} window"
         if value > 0:
             print(f"stress_post: worst forward bias {span} {describe(value, where)}")
         else:
             print(f"stress_post: no forward bias {span}")
+
+    # List the worst devices of each window
+    for kind, title in (("oxide", "oxide stress"), ("forward", "forward bias")):
+        for window in WINDOWS:
+            print(f"stress_post: {title} in the {window} window, worst devices:")
+            if not ranked[kind, window]:
+                print("stress_post:   none")
+            for rank, (value, where) in enumerate(ranked[kind, window], 1):
+                print(f"stress_post:   {rank}. {describe(value, where)}")
     print(f"oxide_margin_mv = {(supply - oxide[0]) * 1000:.3f}")
     print(f"junction_margin_mv = {(2 * supply - reverse[0]) * 1000:.3f}")
     print(f"forward_bias_mv = {max(forward['all'][0], 0.0) * 1000:.3f}")

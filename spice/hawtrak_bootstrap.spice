@@ -1,41 +1,53 @@
 * Hawtrak constant-Vgs bootstrapped switch
-* Shared by the input switches (sampler) and the flip switches (switches block);
-* each caller sets the main device width and the boost capacitor side.
-.subckt hawtrak_bootstrap IN OUT CK CKB VDD VSS wmain=12 wbranch=3 cside=14.0
+* G, H, CT and CB are ports only so that each caller can hang its own wire loads and
+* well junctions on them; a drawn caller gets both from extraction instead.
+.subckt hawtrak_bootstrap IN OUT CKB G H CT CB VDD VSS wmain=12 wbranch=3 cside=14.0 kside=4.5 bside=8.0
 
-* main switch, p-well W follows IN when on and grounds when off
-XMS OUT G IN W sky130_fd_pr__nfet_01v8 w={wmain} l=0.15 ad={0.29*wmain} as={0.29*wmain} pd={2*wmain+0.58} ps={2*wmain+0.58}
-XMW1 W G IN W sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMW2 W CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* main switch; its p-well is the boost capacitor's bottom plate, at IN in track and VSS in hold
+XMS OUT G IN CB sky130_fd_pr__nfet_01v8 w={wmain} l=0.15 ad={0.29*wmain} as={0.29*wmain} pd={2*wmain+0.58} ps={2*wmain+0.58}
 
 * boost capacitor, capm on the floating top
 XCB CT CB sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 
-* precharge in the off phase
-XMPT CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* CB ballast, so the gate's charge and the kicks on H move CB less
+XCBL CB VSS sky130_fd_pr__cap_mim_m3_1 w={bside} l={bside}
 
-* boost path in the on phase; gate-above-VDD devices sit in the CB p-well
-* H rides on CT while CK is still low at the start of track, so its pull-down is cascoded
+* precharge in hold
+* XMNB is weak so that CB falls over about a nanosecond at the start of hold and H,
+* tied to CT by XMPH, can follow it down. XMNBD holds CB firmly through the start of
+* track, when the kick on H would otherwise pull CB and G below ground.
+XMPT CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNBD CB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* local clocks: CKL is CKB inverted, CKD is CKB delayed by about 0.5 ns on both edges
+XMKN CKL CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMKP CKL CKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XCL CKL VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XMDN CKD CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP CKD CKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCD CKD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* boost path in track; XMNI brings CB, the main switch's p-well, to IN early in track,
+* because CB still charging from the input at the sampling instant is a gain error
 XMPS G H CT CT sky130_fd_pr__pfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as={0.29*wbranch} pd={2*wbranch+0.58} ps={2*wbranch+0.58}
 XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as={0.29*wbranch} pd={2*wbranch+0.58} ps={2*wbranch+0.58}
+
+* H steps with CKB through the kick capacitor, so the boost path opens before G falls.
+* The kick is set between the boost less |Vtp| and the boost, so XMPS opens and H stays near CT.
+XCK H KB sky130_fd_pr__cap_mim_m3_1 w={kside} l={kside}
+XRK CKB KB VSS sky130_fd_pr__res_high_po w=0.35 l=2
+
+* H follows CB in track and CT in hold
+XMNHG H G CB CB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
+* pull H to CB at the start of track, cascoded because H rides above VDD at the start of hold
 XMNHC H VDD HC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNH HC CK CB CB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNH HC CKL CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate discharge, cascoded so no Vds exceeds VDD
-XMNC G VDD N1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMND N1 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate discharge into the bottom plate, which XMNB then takes to VSS
+* G - CB never exceeds the stored boost, so no device here sees more than VDD.
+XMGD G H CB CB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* well junctions (area in m^2, perimeter in m, as the kit model scales them): two p-wells in one deep n-well at VDD, CT n-well to substrate
-XDW1 W VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={(4*wmain+10)*1e-12} perim={(2*wmain+16)*1e-6}
-XDW2 CB VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=30e-12 perim=24e-6
-XDDN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area={(6*wmain+80)*1e-12} perim={(2*wmain+40)*1e-6}
-XDCT VSS CT sky130_fd_pr__model__parasitic__diode_ps2dn area=20e-12 perim=18e-6
-
-* wire loads (estimate)
-CWG G VSS 6f
-CWCT CT VSS 8f
-CWCB CB VSS 8f
-CWH H VSS 2f
 .ends hawtrak_bootstrap

@@ -1,10 +1,10 @@
 * Hawtrak sampler core
 .include hawtrak_bootstrap.spice
-.subckt hawtrak_sampler INP INN BOTP BOTN TOPP TOPN CK CKB VDD VSS
+.subckt hawtrak_sampler INP INN BOTP BOTN TOPP TOPN CKB VDD VSS
 
 * input switches, Ron under 100 ohm at ss_cold
-XBOOTP INP BOTP CK CKB VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=14.0
-XBOOTN INN BOTN CK CKB VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=14.0
+XBOOTP INP BOTP CKB GP HP CTP CBP VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=10.0 kside=5.5 bside=10.0
+XBOOTN INN BOTN CKB GN HN CTN CBN VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=10.0 kside=5.5 bside=10.0
 
 * Cs, ten 200 fF units a side (2.0 pF), capm on the top plate
 XCSP0 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -28,9 +28,4 @@ XCSN7 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCSN8 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCSN9 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* wire loads (estimate): met3 bottom plates to substrate, top-plate routing
-CWBP BOTP VSS 45f
-CWBN BOTN VSS 45f
-CWTP TOPP VSS 15f
-CWTN TOPN VSS 15f
 .ends hawtrak_sampler

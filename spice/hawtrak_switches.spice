@@ -11,7 +11,7 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn
 * P1 to the input bootstraps
 XI1 P1 P1D VDD VSS hawtrak_clkinv wn=1
 XI2 P1D CK VDD VSS hawtrak_clkinv wn=2
-XI3 CK CKB VDD VSS hawtrak_clkinv wn=2
+XI3 CK CKB VDD VSS hawtrak_clkinv wn=4
 
 * P1 to the CMFB refresh and the output reset
 XI4 P1 P1F VDD VSS hawtrak_clkinv wn=1
@@ -25,23 +25,49 @@ XI8 P1ED E VDD VSS hawtrak_clkinv wn=8
 * P2 to the flip bootstraps and the CMFB
 XI9 P2 P2D VDD VSS hawtrak_clkinv wn=1
 XI10 P2D Q2 VDD VSS hawtrak_clkinv wn=2
-XI11 Q2 Q2B VDD VSS hawtrak_clkinv wn=2
+XI11 Q2 Q2B VDD VSS hawtrak_clkinv wn=4
 
-* top plates to VTP, lvt in a p-well tied to VTP
+* top plates to VTP, lvt in the switched p-well TW
 * Only 0.6 V of gate drive is left at ss_hot, so the switches are wide: at 10 um
 * the track time constant left 0.7% of a full-scale step on the plates.
-XMTP TOPP E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMTN TOPN E VTP VTP sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XDTW VTP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300e-12 perim=140e-6
+XMTP TOPP E VTP TW sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMTN TOPN E VTP TW sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* top-plate p-well at VTP only in track and at VSS otherwise, so the flip at each
+* hold start cannot forward-bias a top plate against it
+* The pull-down needs both P1ED and EB high, so it never overlaps XMWV and shorts VTP.
+XI12 E EB VDD VSS hawtrak_clkinv wn=1
+XCEB EB VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XMWV TW E VTP TW sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWS TW EB WS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWT WS P1ED VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDTW TW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300e-12 perim=140e-6
 XDTD VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=100e-12 perim=44e-6
 
 * flip switches, bootstrapped from the output side (no plain device passes 1.15 V at ss_cold)
-XFLIPP OUTP BOTP Q2 Q2B VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=10.0
-XFLIPN OUTN BOTN Q2 Q2B VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=10.0
+XFLIPP OUTP BOTP Q2B GFP HFP CTFP CBFP VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=9.0 kside=5.5 bside=8.0
+XFLIPN OUTN BOTN Q2B GFN HFN CTFN CBFN VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=9.0 kside=5.5 bside=8.0
+
+* flip switch wells (area in m^2, perimeter in m): CB p-well in a deep n-well at VDD, CT n-well to substrate
+XDWFP CBFP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=56e-6
+XDWFN CBFN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=56e-6
+XDDFP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=128e-12 perim=56e-6
+XDDFN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=128e-12 perim=56e-6
+XDCFP VSS CTFP sky130_fd_pr__model__parasitic__diode_ps2dn area=60e-12 perim=31e-6
+XDCFN VSS CTFN sky130_fd_pr__model__parasitic__diode_ps2dn area=60e-12 perim=31e-6
 
 * output reset in track, lvt transmission gate
 XMRN OUTP Q1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRP OUTP Q1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* inverter loads, so that the Miller kick from each input edge stays inside the rails
+XCP1D P1D VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCP1ED P1ED VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCP1F P1F VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCQ1 Q1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCQ1B Q1B VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCP2D P2D VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCQ2 Q2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * wire loads (estimate)
 CWCK CK VSS 20f
@@ -49,4 +75,12 @@ CWCKB CKB VSS 20f
 CWE E VSS 30f
 CWQ2 Q2 VSS 15f
 CWQ2B Q2B VSS 15f
+CWGFP GFP VSS 6f
+CWGFN GFN VSS 6f
+CWHFP HFP VSS 2f
+CWHFN HFN VSS 2f
+CWCTFP CTFP VSS 8f
+CWCTFN CTFN VSS 8f
+CWCBFP CBFP VSS 8f
+CWCBFN CBFN VSS 8f
 .ends hawtrak_switches

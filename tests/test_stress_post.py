@@ -98,6 +98,54 @@ def test_worst_junction(tmp_path, peaks, worst):
     assert f"worst reverse junction 2600.0 mV across {worst} " in done.stdout
 
 
+def ranked(done, title):
+    """The ranked lines printed under one window's heading."""
+    lines = done.stdout.splitlines()
+    start = lines.index(f"stress_post: {title}, worst devices:") + 1
+    found = []
+    for line in lines[start:]:
+        match = re.match(r"stress_post:\s+(\d+)\. (.*)$", line)
+        if not match:
+            break
+        found.append(match.group(2))
+    return found
+
+
+# Rank the devices of one window in both orders
+@pytest.mark.parametrize("gate, clock, order", [
+    (-0.2, 1.9, ("2000.0 mV across g-s of xdut.xmp1", "1900.0 mV across g-b of xdut.xmn2")),
+    (-0.1, 2.0, ("2000.0 mV across g-b of xdut.xmn2", "1900.0 mV across g-s of xdut.xmp1")),
+])
+def test_ranked_devices(tmp_path, gate, clock, order):
+    volts = background()
+    volts["in"][7], volts["p2"][7] = gate, clock
+    done = run(bench(tmp_path, volts))
+    assert figures(done)["oxide_margin_mv"] == pytest.approx(-200, abs=1e-3)
+
+    hold = ranked(done, "oxide stress in the hold window")
+    assert [line.split(" at ")[0] for line in hold[:2]] == list(order)
+    assert hold[0].endswith("at 7e-09 s")
+    assert hold[2].startswith("900.0 mV across") and len(hold) == 3
+    assert ranked(done, "oxide stress in the track window")[0] == "1800.0 mV across g-s of xdut.xmn1 at 2e-09 s"
+
+
+# Report the edges and list a single forward-biased device
+def test_ranked_forward(tmp_path):
+    volts = background()
+    volts["xdut.mid"][5] = -0.125
+    done = run(bench(tmp_path, volts))
+    assert "worst forward bias in the edges window 125.0 mV across d-b of xdut.xmn1 at 5e-09 s" in done.stdout
+    assert ranked(done, "forward bias in the edges window")[:2] == [
+        "125.0 mV across d-b of xdut.xmn1 at 5e-09 s", "125.0 mV across s-b of xdut.xmn2 at 5e-09 s"]
+    assert "no forward bias in the hold window" in done.stdout
+
+
+def spoil_edges(folder):
+    volts = background()
+    volts["p1"][2:] = 1.8
+    write_raw(folder / "stress.raw", volts)
+
+
 def spoil_value(folder):
     raw = folder / "stress.raw"
     raw.write_text(raw.read_text().replace("9.000000000000000e-01", "9.0000.0e-01", 1))
@@ -129,6 +177,7 @@ def spoil_ramp(folder):
     (spoil_finite, "non-finite"),
     (spoil_node, "missing from the raw file, ngspice may have collapsed them: xdut.nw"),
     (spoil_ramp, "ramp window holds no time point"),
+    (spoil_edges, "edges window holds no time point"),
     (lambda folder: shutil.copy(CASES / "no_devices.sp", folder / "run.sp"), "no kit MOSFET or diode"),
 ])
 def test_broken_input(tmp_path, spoil, message):
