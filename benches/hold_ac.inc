@@ -8,6 +8,7 @@
 .param cmcic=0.5
 .param tp_dc=1.0 tn_dc=1.0 out_dm=0 cmc_shift=0 boost=1.5 dclaw=0
 .param va_p=0 va_n=0 ia_p=0 ia_n=0
+.param vs_1=0 is_1=0
 
 * transient reference: the macro itself, zero input, for the hold-phase levels;
 * dclaw stays 0 through the transient so the DC paths below hold fixed levels
@@ -22,7 +23,7 @@ XB_BIAS vbn vbp vbcn vbcp vbt vtp vdd 0 hawtrak_bias
 XB_TRIM 0 0 0 0 vdd vcm vbt trp trn vdd 0 hawtrak_trimdac
 XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 vdd 0 hawtrak_ota
 XB_CMFB yp yn vcm vbcm cmc 0 vdd vdd 0 vdd 0 hawtrak_cmfb
-XB_SAMP vcm vcm bp bn tp tn 0 vdd vdd 0 hawtrak_sampler
+XB_SAMP vcm vcm bp bn tp tn vdd vdd 0 hawtrak_sampler
 
 * flip switches: the bootstrap's main device with its held gate drive
 XFLP yp gfp bp yp sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -33,6 +34,10 @@ XCBP yp vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCBN yn vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * DC paths to the transient levels, open above 1 kHz and noiseless
+* The input switches' boosted gates have no DC path in hold, and a floating
+* gate turns the switch half on in the operating point; they are discharged there.
+RGP xb_samp.gp 0 10Meg noisy=0
+RGN xb_samp.gn 0 10Meg noisy=0
 LTP tp tpdc 1G
 LTN tn tndc 1G
 LCMC cmc cmcdc 1G
@@ -57,6 +62,13 @@ VINJP jp yp 0 AC {va_p}
 VINJN jn yn 0 AC {va_n}
 IINJP 0 jp AC {ia_p}
 IINJN 0 jn AC {ia_n}
+
+* stage 1 common-mode probe across the sense-half gate lines RSA and RSB: a
+* current across each line is the Norton form of a series voltage
+ISVA xb_ota.x1a xb_ota.sa AC {vs_1}
+ISVB xb_ota.x1b xb_ota.sb AC {vs_1}
+ISIA 0 xb_ota.sa AC {is_1}
+ISIB 0 xb_ota.sb AC {is_1}
 
 .csparam twarm={nwarm*per}
 .csparam per={per}

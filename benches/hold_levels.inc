@@ -6,7 +6,7 @@ op
 let vbcm0 = v(xdut.vbcm)
 alterparam cmcic = $&vbcm0
 reset
-save v(outp) v(outn) v(xdut.topp) v(xdut.topn) v(xdut.cmc) v(xdut.xswitches.xflipp.g) v(xdut.vbcm) v(vcm)
+save v(outp) v(outn) v(xdut.topp) v(xdut.topn) v(xdut.cmc) v(xdut.xswitches.gfp) v(xdut.vbcm) v(vcm)
 tran 20p $&twarm
 let ts = twarm - 1.0n
 meas tran vcm_level find v(vcm) at=$&ts
@@ -15,7 +15,7 @@ meas tran tn_level find v(xdut.topn) at=$&ts
 meas tran cmc_level find v(xdut.cmc) at=$&ts
 meas tran outp_level find v(outp) at=$&ts
 meas tran outn_level find v(outn) at=$&ts
-meas tran gate_level find v(xdut.xswitches.xflipp.g) at=$&ts
+meas tran gate_level find v(xdut.xswitches.gfp) at=$&ts
 meas tran vbcm_level find v(xdut.vbcm) at=$&ts
 let shift_level = cmc_level - vbcm_level - (outp_level + outn_level)/2 + vcm_level
 let boost_level = gate_level - outp_level

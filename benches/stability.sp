@@ -65,6 +65,33 @@ let cm_gain_db = tcm_db[0]
 echo "common-mode loop: unity gain at $&fu_cm_mhz MHz, $&cm_gain_db dB at 1 kHz"
 echo "pm_cm_deg = $&pm_cm_deg"
 
+* stage 1 common-mode loop through the tail sense halves
+alterparam vs_1 = 1
+alterparam ia_p = 0
+alterparam ia_n = 0
+reset
+ac dec 20 1k 10G
+let rsense = @r.xb_ota.rsa[resistance]
+echo "sense gate line $&rsense ohm"
+let ts1v = -(v(xb_ota.sa) + v(xb_ota.sb) - 2*rsense)/(v(xb_ota.sa) + v(xb_ota.sb))
+set vplot = $curplot
+alterparam vs_1 = 0
+alterparam is_1 = 1
+reset
+ac dec 20 1k 10G
+let iy = (v(xb_ota.x1a) - v(xb_ota.sa) + v(xb_ota.x1b) - v(xb_ota.sb))/{$vplot}.rsense
+let ts1i = -iy/(iy + 2)
+let ts1 = ({$vplot}.ts1v*ts1i - 1)/({$vplot}.ts1v + ts1i + 2)
+let ts1_db = db(ts1)
+let ts1_ph = 180/pi*cph(ts1)
+meas ac fu_s1cm when ts1_db=0 fall=1
+meas ac ph_s1cm find ts1_ph at=fu_s1cm
+let pm_s1cm_deg = 180 + ph_s1cm
+let fu_s1cm_mhz = fu_s1cm/1e6
+let s1cm_gain_db = ts1_db[0]
+echo "stage 1 common-mode loop: unity gain at $&fu_s1cm_mhz MHz, $&s1cm_gain_db dB at 1 kHz"
+echo "pm_s1cm_deg = $&pm_s1cm_deg"
+
 * reference loop margin from its closed-loop peaking, taken as a two-pole loop
 let href = mag(v(xr_trim.rt))/mag(v(vcmr))
 let peak = vecmax(href)/href[0]

@@ -65,10 +65,18 @@ STAGE2_GM_ID = 12.0  # 1/V, nfet common source
 STAGE2_LENGTH = 0.3  # um, above minimum for its own gain
 STAGE2_LOAD_GM_ID = 5.0  # 1/V, long and narrow loads keep their gm, and so their noise, low
 STAGE2_REPLICA_FRACTION = 0.1  # each stage 1 output drives a copy of stage 2 at a tenth of its current into VBCM
-# The function bench at tt held the output common mode 110 mV low with 3 um replicas beside 30 um stage 2
-# nfets, because XM9 runs at a higher Vds than its replica, and within 16 mV with 4 um. The replicas keep
-# that ratio to stage 2.
-STAGE2_REPLICA_RATIO = 4.0 / 30.0
+# The replica nfets must share the model bin of stage 2 (W of 7 um or more at L 0.3 um). A 6 um replica
+# fell in the next bin, whose threshold moves differently over the corners, and the output common mode
+# followed it. Their drain R is held near the output level by an nfet follower into VBCM, so the replica
+# sees the Vds of stage 2; with a diode load the common mode sat 33 mV high at ss_hot.
+# R is the replica loop's dominant pole, and 1 pF keeps it clear of the follower's pole on the load gates.
+STAGE2_REPLICA_RATIO = 1.0 / 6.0
+REPLICA_FOLLOWER_WIDTH = 24.0  # um, lvt at l 0.5 um, so R sits one low Vgs above VBCM, near the output level
+REPLICA_CAPACITOR = 1.0e-12  # F
+# The replica loads are drawn 2% narrower than their ratio, which centres the output common mode over the
+# corners (the stability bench's hold levels sat 12 mV below VCM on average at the full ratio, and the
+# function bench gave -13 mV at ss_cold and +19 mV at ff 85 C with 2.7%).
+REPLICA_LOAD_TRIM = 0.98
 # The noise bench at 85 C gave 64.7 dB at tt with 1.8 pF. With 3.4 pF it gave 66.3 dB at tt, 66.1 dB at
 # ff_cold and 66.3 dB at ss_hot, against the 66 dB row.
 MILLER_CAPACITANCE = 3.4e-12  # F
@@ -152,7 +160,7 @@ CMFB_GATE_PFETS = ("XM6P", "XM6N", "XM5P", "XM5N")
 # Netlist placement: quantity, file, instances, parameter, model
 # Left out: the widths of the CMFB transmission gates, XM1/XM6 on the VCM side and XM3/XM5 on the output
 # side, which are drawn wider than the refresh time constant needs, the clock inverters, for which no delay table is kept, and the bootstrap's
-# small fixed devices (precharge, boost path, the H pull-down XMNH with its cascode XMNHC, gate discharge),
+# small fixed devices (precharge, CB pull-downs and local clocks, boost path, kick capacitor, H keepers, the H pull-down XMNH with its cascode XMNHC, gate discharge),
 # which take no size from the tables.
 PLACEMENT = [
     ("bias_nfet_width", BIAS, ("XMB1", "XMN1"), "w", NFET),
@@ -182,7 +190,12 @@ PLACEMENT = [
     ("stage2_length", OTA, ("XM9A", "XM9B"), "l", NFET),
     ("stage2_replica_width", OTA, ("XM9RA", "XM9RB"), "w", NFET),
     ("stage2_length", OTA, ("XM9RA", "XM9RB"), "l", NFET),
-    ("vbcm_diode_width", OTA, ("XM11R",), "w", PFET),
+    ("replica_load_width", OTA, ("XM11R",), "w", PFET),
+    ("replica_follower_width", OTA, ("XMLF",), "w", LVT),
+    ("bias_nfet_width", OTA, ("XMLS",), "w", NFET),
+    ("bias_length", OTA, ("XMLS",), "l", NFET),
+    ("replica_capacitor_side", OTA, ("XCLR",), "w", MIM),
+    ("replica_capacitor_side", OTA, ("XCLR",), "l", MIM),
     ("stage2_load_width", OTA, ("XM11A", "XM11B", "XM13A", "XM13B"), "w", PFET),
     ("bias_length", OTA, ("XM11R", "XM11A", "XM11B", "XM13A", "XM13B"), "l", PFET),
     ("stage1_reset_width", OTA, ("XMXR",), "w", LVT),
@@ -728,14 +741,13 @@ def size(tables, report):
                               f"gm/ID {STAGE2_GM_ID:g}, {raw:.2f} um")
     report.add("stage2_length", STAGE2_LENGTH, "um", "above minimum for its own gain")
 
-    # size the VBCM diode and the loads it mirrors into
+    # size the stage 2 loads at their gm/ID
     diode_current = 2 * STAGE2_REPLICA_FRACTION * stage2_current
     diode = operating_point(saturation, "tt", "pfet_01v8", BIAS_LENGTH, high, gm_id=STAGE2_LOAD_GM_ID)
     raw = diode_current / diode["id_per_w"]
-    diode_width = report.add("vbcm_diode_width", round_near(raw, WIDTH_STEP), "um",
-                             f"{diode_current * 1e6:g} uA at gm/ID {STAGE2_LOAD_GM_ID:g}, {raw:.2f} um")
-    report.add("stage2_load_width", diode_width * stage2_current / 2 / diode_current, "um",
-               "two halves, each carrying half of stage 2")
+    diode_width = round_near(raw, WIDTH_STEP)
+    stage2_load_width = report.add("stage2_load_width", diode_width * stage2_current / 2 / diode_current, "um",
+                                   f"two halves, each carrying half of stage 2, at gm/ID {STAGE2_LOAD_GM_ID:g}")
     design["vbcm_density"] = diode_current / diode_width
     design["stage2_density"] = stage2_current / stage2_width
     stage2 = operating_point(saturation, "tt", "nfet_01v8", STAGE2_LENGTH, high, id_per_w=design["stage2_density"])
@@ -753,12 +765,21 @@ def size(tables, report):
                f"at X1 with Vds {low:g} V against the stage 2 Vds {high:g} V")
     report.add("tail_sense_length", TAIL_SENSE_LENGTH, "um", "stage 2 length")
 
-    # scale the VBCM replicas from the function bench, the density estimate beside them
+    # scale the VBCM replicas within the stage 2 model bin, the density estimate beside them
     replica_current = STAGE2_REPLICA_FRACTION * stage2_current
     raw = replica_current / sense["id_per_w"]
     report.add("stage2_replica_width", round_near(STAGE2_REPLICA_RATIO * stage2_width, 0.1), "um",
-               f"function bench ratio to stage 2, against {raw:.2f} um for {replica_current * 1e6:g} uA "
+               f"{STAGE2_REPLICA_RATIO:.3g} of stage 2 in its model bin, against {raw:.2f} um for {replica_current * 1e6:g} uA "
                f"at X1 with Vds {low:g} V")
+
+    # scale the replica loads to both load halves, and the follower that holds R at the output level
+    replica_width = report.quantities["stage2_replica_width"]["value"]
+    raw = 2 * stage2_load_width * 2 * replica_width / stage2_width
+    report.add("replica_load_width", round_near(REPLICA_LOAD_TRIM * raw, 0.1), "um",
+               f"XM11 and XM13 of one side scaled to the two replica nfets, {raw:g} um, less the trim")
+    report.add("replica_follower_width", REPLICA_FOLLOWER_WIDTH, "um", "lvt follower on one bias branch from XMLS")
+    report.add("replica_capacitor_side", round_near(mim_side(passives, REPLICA_CAPACITOR), SIDE_STEP), "um",
+               f"{REPLICA_CAPACITOR * 1e12:g} pF on R")
 
     # size the nfet cascode at the stack's midpoint
     middle = stack(saturation, "tt", NOMINAL_VDD, design)["middle"]

@@ -19,8 +19,14 @@ XM7B PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.6 as=18.6 pd=128.6 ps
 * The sensing halves are replicas of the stage 2 nfets, so they also hold
 * X1 at the gate level that gives stage 2 its current.
 XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=64.6 ps=64.6
-XM2A TAIL X1A VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.78 as=2.78 pd=19.8 ps=19.8
-XM2B TAIL X1B VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.78 as=2.78 pd=19.8 ps=19.8
+XM2A TAIL SA VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.78 as=2.78 pd=19.8 ps=19.8
+XM2B TAIL SB VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.78 as=2.78 pd=19.8 ps=19.8
+
+* gate lines of the sense halves (met1, about 4 ohm)
+* They are the only series element in the stage 1 common-mode loop, so the
+* stability bench injects across them.
+RSA X1A SA sky130_fd_pr__res_generic_m1 w=0.14 l=4
+RSB X1B SB sky130_fd_pr__res_generic_m1 w=0.14 l=4
 
 * stage 2, nfet common source
 XM9A OUTP X1A VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.3 ad=13.1 as=13.1 pd=90.6 ps=90.6
@@ -29,9 +35,15 @@ XM9B OUTN X1B VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.3 ad=13.1 as=13.1 pd=90.6
 * stage 2 loads: fixed half on VBCM, other half on the CMFB output
 * VBCM comes from a replica of stage 2 driven by both stage 1 outputs, so the
 * loads carry what the nfets draw at any corner and the CMFB only trims it.
-XM9RA VBCM X1A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM9RB VBCM X1B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM11R VBCM VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* The follower XMLF holds the replica drain R near the output level, so the
+* replica sees the Vds of stage 2. Replica nfets stay at 7 um or more to share
+* the model bin of XM9, and XCLR is the dominant pole of the replica loop.
+XM9RA R X1A VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XM9RB R X1B VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XM11R R VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=29.4 l=1 ad=8.53 as=8.53 pd=59.38 ps=59.38
+XMLF VDD R VBCM VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMLS VBCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLR R VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XM11A OUTP VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 XM11B OUTN VBCM VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
 XM13A OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 ps=90.6
