@@ -6,7 +6,8 @@ Hawtrak function: full-scale staircase after a supply ramp
 .param tramp=200n
 .param tclk=200n
 .param tracking=0
-.param nwarm=16
+* first level 5 us after the ramp, the powerup row's bound on the held offset's settling
+.param nwarm=100
 .param t0={tclk+nwarm/fclk}
 
 * supply, common mode and inputs ramp together from 0
