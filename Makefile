@@ -5,6 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include design/design.mk
+include layout/layout.mk
 
 .PHONY: all function test unit signoff clean
 
