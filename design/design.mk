@@ -4,7 +4,7 @@ DESIGN_OUT := build/design
 DESIGN_JOBS ?= 2
 DESIGN_TABLES := $(DESIGN_OUT)/saturation.csv $(DESIGN_OUT)/triode.csv $(DESIGN_OUT)/passives.csv
 
-.PHONY: tables sizes
+.PHONY: tables sizes crossings
 
 tables: $(DESIGN_TABLES)
 
@@ -14,3 +14,7 @@ $(DESIGN_TABLES) &: design/tables.py
 # Always rerun, so a failed sizing check can never pass on a stale sizes.json.
 sizes: $(DESIGN_TABLES)
 	python3 design/size.py --tables $(DESIGN_OUT) --out $(DESIGN_OUT)/sizes.json
+
+# Crossings of the specification's ranges, outside CI; rewrites doc/crossings.md
+crossings:
+	python3 design/crossings.py --out build/crossings --jobs 6
