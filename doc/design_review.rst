@@ -87,3 +87,103 @@ The plan was reviewed before any circuit was drawn. Each finding below gives the
      - medium
      - VTP is a replica of the input pair's Vgs over 0.3 V of res_high_po, so the tail keeps that margin at every corner. The input pair is lvt.
      - ``stability`` prints ``tail_margin_mv`` (project row ``tail_headroom``, 50 mV).
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan against the specification, by arithmetic alone, gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The start-up bench began with every bias node at 0 V on a ramping supply. The ramp itself can start the constant-gm loop, and the time was taken against the run's own final value, so a dead start-up circuit passed.
+     - high
+     - The startup bench starts at full supply with every pfet bias gate at VDD and every nfet bias gate at VSS, judges the core current against its working value from a ramped run, and prints 1000 us when that value is not reached.
+     - ``startup`` (row ``startup``), and the planted fault ``bias_startup_open`` (the start-up injector's drain on an open net), which the row catches.
+   * - 17
+     - A main-switch p-well tied to the input is forward-biased against its bottom plate when the input moves during hold (0.36 V with the 9.8 MHz tone, 0.5 V with a column step).
+     - high
+     - The first cut already switched that p-well to VSS in hold. The redesigned switch ties it to the boost capacitor's bottom plate, which is at the input in track and at VSS in hold. The stress bench now steps the input from -0.5 V to +0.5 V differential and back inside a hold.
+     - ``stress`` (``forward_bias_mv`` in the hold and edges windows).
+
+After first light
+-----------------
+
+The first cut's sign-off runs and waveforms gave these cases. Figures are from signoff benches of ``signoff/hawtrak.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - The bootstrap's gate discharge cascode saw 2.04 V from drain to source at each hold start, and the boost path stayed on while the gate was discharged.
+     - high
+     - The gate now discharges into the boost capacitor's bottom plate after a kick on H has opened the boost path (doc/failures.md, "Bootstrap gate discharge redesigned"). About 40 mV of overstress remains at the start of track, and the start-up transients of the CMFB and trim DAC exceed VDD, so the oxide row stays open.
+     - ``stress`` (row ``oxide_stress``, listed in signoff/pending); ``bootstrap`` (the sampler and flip switches around an ideal hold amplifier, the same post script).
+   * - 19
+     - At each hold start a top plate fell up to 0.43 V below its switch's p-well at VTP, which took charge from the held value.
+     - high
+     - The top-plate switches' p-well is at VTP only in track and at VSS otherwise.
+     - ``stress`` (``forward_bias_mv``, track, hold and edges windows).
+   * - 20
+     - The trimmed offset moved by up to 1.3 mV between 27 C and 85 C at ff, with both signs.
+     - high
+     - The nfet cascodes' mismatch reached the output through the input pair's low Vds margin, made worse by an 80 mV output common-mode error. Mending the common mode cut that term from -241 to -30 uV per sigma at 85 C.
+     - ``offset_drift`` (one contributor at a time, 27 C and 85 C); ``trim`` (row ``trimmed_offset``).
+   * - 21
+     - After the supply ramp the held offset kept moving for microseconds, so a ramped bench measured a macro that had not settled.
+     - medium
+     - The powerup bench prints the time after which the held offset stays within 0.1 mV of its final value, and the function bench takes its first level 5 us after the ramp.
+     - ``powerup`` (project rows ``offset_settling`` and ``powerup_common_mode``, 5 us).
+   * - 22
+     - The output common mode sat up to 114 mV from VCM (ss_cold), because the VBCM replica did not run at stage 2's operating point.
+     - medium
+     - The replica's drain is held at the output level by a follower, and its nfets share stage 2's model bin.
+     - ``function`` (project row ``output_common_mode``, 20 mV).
+   * - 23
+     - The stage 1 common-mode loop had no probe point, so its margin was not measured.
+     - medium
+     - The tail-sense gates are fed through short met1 resistors, across which the stability bench injects.
+     - ``stability`` (project row ``stage1_cm_margin``, 55 deg).
+   * - 24
+     - The function bench at ff and 85 C held 1.09 mV of error at 1.9 V and 0.99 mV at 1.7 V (crossings).
+     - medium
+     - After the common-mode and switch changes it holds 0.25 and 0.20 mV. The changes landed together, so the share of each is not known.
+     - ``make crossings`` (doc/crossings.md).
+
+Redesigned bootstrap
+--------------------
+
+The redesigned bootstrap was read against the specification and the plan before it was simulated. The reading worked each phase change node by node at ss and 1.7 V and at ff and 1.9 V. The second case's text was cut short in the report, so its numbers below were worked again from the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - At the start of hold (ff, 1.9 V, IN = 1.15 V) H is kicked to 2.63 V. CB then falls to 0 in about 0.2 ns, and the weak XMPH cannot bring H down with it, so H sits near 2.3 V against CB and G at 0: XMGD, XMNHG, XMPS and XMPH exceed VDD, and XMPH's drain junction is forward-biased by 0.6 V.
+     - high
+     - CB falls at about 1 V/ns (a 0.84 um XMNB and 200 fF on CB), and a 1.26 um XMPH lets H follow CT down.
+     - ``bootstrap`` and ``stress``.
+   * - 26
+     - At the start of track H is kicked down to about 0.22 VDD while CB rises to the input, and only the weak keeper pulls H up behind it. XMPS then sees more than VDD from gate to drain whenever H lags CB by more than VDD less the boost (about 0.12 VDD), and XMNHG's drain junction is forward-biased.
+     - high
+     - A cascoded pull-down of H to CB on a local inverted clock, and a 0.42 um XMNI so that CB rises slowly enough for H to follow.
+     - ``bootstrap`` and ``stress``.

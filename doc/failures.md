@@ -58,3 +58,40 @@ The stress bench shows up to 0.72 V of forward bias (ff_cold). During the supply
 With the noise redesign, gm1 rose and the trim step fell to 0.82 to 0.95 mV, so the range fell to 12.7 mV (full sign-off run, 30 samples at l = 37 um). Fix: XRU 29 um, aimed 5% above the 15 mV row from the measured step. The trim bench then gave a range of 15.8 mV or more at tt, ss_hot and ff_cold.
 
 The trimmed offset still reaches 1.83 mV at ff_cold (3 of 10 samples, trim bench). In those samples the offset at the chosen code moves by about 1.3 mV between 27 C and 85 C. The same sample run with 10 clock periods a trial instead of 4 gave -1.35 mV against -1.37 mV at 85 C, so the drift is real and not a settling artefact. Its cause is not found yet. The input pair runs in weak inversion (gm/ID near 19) while the pfet loads are in strong inversion, so the share of the load mismatch in the input-referred offset changes with temperature, which is the first suspect. The row stays open.
+
+## Bootstrap gate discharge redesigned
+The first cut discharged the boosted gate through a two-nfet cascode to VSS, which put 2.0 V across the cascode at each hold start. The new cell discharges the gate into the boost capacitor's bottom plate CB, so a discharge device sees at most the stored boost. The boost path is opened first by a kick on H from CKB through a small MIM. The main switch's p-well is CB itself, at IN in track and VSS in hold. This draft was read before it was simulated, and the reading found two faults, both confirmed by the bootstrap bench:
+
+- H stayed boosted at the start of hold. XMNB pulled CB to VSS in 0.2 ns and the weak XMPH (0.42/1) could not bring H down with CT, so XMGD, XMNHG, XMPS and XMPH saw 2.2 V (ss_cold, macro stress bench) and the XMPH drain junction was forward-biased by 0.5 to 0.66 V. Fix: XMNB 0.84 um with a 200 fF MIM on CB, so CB falls at about 1 V/ns, and XMPH 1.26/0.15 so H follows CT.
+- H lagged CB at the start of track, because only the weak keeper XMNHG pulled it up behind CB. XMPS saw 2.1 to 2.2 V from gate to drain and XMNHG's drain junction was forward-biased by up to 0.55 V. Fix: a cascoded pull-down of H to CB on a local inverted clock, and a 0.42 um XMNI so that CB rises slowly enough for H to keep up.
+
+Two further faults were met on the way. The kick on H dragged CB and G below ground at the start of track, with XMNB already off, so a delayed local pull-down (XMNBD) now holds CB for about 0.5 ns and 1.8 kohm in series with the kick capacitor slows it. With the input near 0 V during start-up, a smaller kick could not open XMPS and the switch stayed on, so the kick capacitor is 5.5 um a side.
+
+The oxide row is still missed by the bootstrap at the start of track: G dips 40 to 47 mV below ground, which puts 1.74 to 1.94 V across XMPT from gate to source (macro stress bench, every corner). The row is listed in signoff/pending.
+
+## Top plates against their switches' p-well
+The top-plate switches' p-well was tied to VTP, and at each hold start a top plate fell up to 0.43 V below it (stress bench, ff_cold). The p-well TW is now switched to VTP only while the switches are on, and to VSS otherwise. The first pull-down, gated by P1ED alone, overlapped the VTP switch at each P1E edge and shorted VTP, so the pull-down is now two nfets in series gated by P1ED and E inverted. The top plates no longer appear among the forward-biased junctions in operation. During start-up, while the OTA is still off, a top plate reaches 383 mV (ss_cold).
+
+## Stress bench ended before the macro started
+The 300 ns stress bench ended before the bias and the OTA had started, with VTP near 0.45 V and the outputs near ground, so its top plates sat at -0.4 V. The bench now runs 16 periods after the ramp, then the tone and a full-scale differential step during a hold.
+
+## Output common mode off by 33 to 80 mV
+The VBCM replica's nfets were 6 um at L 0.3 um, another model bin than stage 2's 45 um devices, and its diode load put the nfet at about 0.3 V of Vds and the pfet at 1.4 V, where stage 2 runs near 0.9 V on both. The replica's error moved with the corner, and the CMFB passes it one for one to the output. Fix: the replica drain is held near the output level by an lvt follower into VBCM, the replica nfets are 7.5 um, 1 pF on the replica drain sets its loop's dominant pole, and the replica load is 2% narrower than its ratio. The function bench gives -15.8 to +15.3 mV. The 114 mV seen at ss_cold was mostly a start-up tail: the trim DAC's reference amplifier slews GR down from VDD at about 1 V/us, so the DAC current appears only after about 1.5 us. The function bench now waits 5 us after the ramp.
+
+## Trimmed offset drifted at 85 C in the ff corner
+A contributor bench (benches/offset_drift.sp) shifts one device of each matched pair by its own 1 sigma pair difference at 27 C and 85 C. At ff the nfet cascodes' share grew from -108 to -241 uV per sigma. The input pair kept only about 60 mV beyond Vdsat (tail 0.455 V, TRP 0.646 V), so its output conductance turned cascode mismatch into an offset that moved with temperature, and the +80 mV output common-mode error raised the top plates in hold and squeezed the pair further. With the common mode mended, the cascode term is -30 uV per sigma and the trim bench at ff_cold gives 0.13 to 0.48 mV of trimmed offset over 10 samples. A lower VTP cut the cascode term further, but it took the tail headroom to 30 mV at ss_hot and was reverted.
+
+## Stage 1 common-mode loop had no probe point
+The tail-sense halves' gates sat straight on the stage 1 outputs, so the loop had no series element to break. The gate lines are now short met1 resistors (about 4.9 ohm), and the stability bench injects across them for the Middlebrook loop gain.
+
+## Gain at the hot end
+The function bench at ff and 85 C held 1.09 mV of error at 1.9 V and 0.99 mV at 1.7 V, growing with the level. After the common-mode fix, the longer warm-up and the new switches it holds 0.25 and 0.20 mV. These landed together, and the loop gain at 85 C was not run on its own, so the share of each is not known.
+
+## Layout: coupling between the two halves
+The first Cs routing ran metal strips over the units, so each unit lay under the other side's strip, and extraction gave 103 fF from TOPP to TOPN and 89 fF from BOTP to BOTN, which would lower beta. The routing now runs in vertical lanes that never pass side by side, with each side's buses above or below the array, and the couplings are 14 and 12 fF. Magic split a via3 on capm wherever a via4 overlapped it and reported a MiM contact under 0.32 um, so no via4 sits over a capacitor. Adjacent tap rings overlapped and some contact centres were off the 5 nm grid, so rings are now placed by their outer edge 0.7 um apart and every centre is snapped.
+
+## Gain error from the extracted sampler
+With the drawn sampler extracted, the settling bench at ss_hot gave 0.17% against 0.1%, a gain shortfall that grew with the level (the schematic gave 0.016%). The main switch's p-well is CB, and XMNI, then 0.42 um, still charged CB, the boost capacitor and the ballast from the input at the sampling instant, so the input sagged by about 0.9 mV through its 500 ohm source (1.149 V for 1.15 V). Until CB reaches the input, the main switch also has a raised threshold from its own body, and it conducted only about 5 ns into track. Fix: XMNI at the boost branch width (3 um in the sampler), which brings CB to the input early in track. The settling bench on the extracted sampler then gives 0.019% at ss_hot and 0.0075% at ss_cold, and the bootstrap bench's stress figures stay within 2 mV of their values with the narrow device.
+
+## Sampling bench with floating plates in hold
+The first sampling bench left the flip open and the top plates floating in hold, so each track started with both plates far from their levels, and the sampler alone gave 31 to 35 dB. The bench now holds the plates with an ideal hold amplifier in the OTA's place and the macro's flip switches, as in the macro, and the extracted sampler gives 86.6 dB at ss_hot.
