@@ -38,6 +38,10 @@ XCBN yn vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * gate turns the switch half on in the operating point; they are discharged there.
 RGP xb_samp.gp 0 10Meg noisy=0
 RGN xb_samp.gn 0 10Meg noisy=0
+* The held switch is bistable with its clock at a constant level, so the transient
+* starts it in its off state; from the other state the reference stopped at t = 0.
+.ic v(xb_samp.gp)=0 v(xb_samp.gn)=0 v(xb_samp.hp)={vdd} v(xb_samp.hn)={vdd}
++ v(xb_samp.ctp)={vdd} v(xb_samp.ctn)={vdd} v(xb_samp.cbp)=0 v(xb_samp.cbn)=0
 LTP tp tpdc 1G
 LTN tn tndc 1G
 LCMC cmc cmcdc 1G

@@ -93,5 +93,10 @@ The first Cs routing ran metal strips over the units, so each unit lay under the
 ## Gain error from the extracted sampler
 With the drawn sampler extracted, the settling bench at ss_hot gave 0.17% against 0.1%, a gain shortfall that grew with the level (the schematic gave 0.016%). The main switch's p-well is CB, and XMNI, then 0.42 um, still charged CB, the boost capacitor and the ballast from the input at the sampling instant, so the input sagged by about 0.9 mV through its 500 ohm source (1.149 V for 1.15 V). Until CB reaches the input, the main switch also has a raised threshold from its own body, and it conducted only about 5 ns into track. Fix: XMNI at the boost branch width (3 um in the sampler), which brings CB to the input early in track. The settling bench on the extracted sampler then gives 0.019% at ss_hot and 0.0075% at ss_cold, and the bootstrap bench's stress figures stay within 2 mV of their values with the narrow device.
 
+The same device set the sfdr row's margin. With the narrow XMNI and the sampler extracted, the sfdr bench gave 60.6 dB at ss_hot, while the sampling bench gave 86.6 dB for the extracted sampler alone, so the margin was spent in the hold path: the flip switches use the same cell, and their CB charged from the OTA outputs through the narrow device at each hold start. With XMNI at the branch width in both uses the sfdr bench gives 74.1 dB at ss_hot on the extracted sampler.
+
 ## Sampling bench with floating plates in hold
 The first sampling bench left the flip open and the top plates floating in hold, so each track started with both plates far from their levels, and the sampler alone gave 31 to 35 dB. The bench now holds the plates with an ideal hold amplifier in the OTA's place and the macro's flip switches, as in the macro, and the extracted sampler gives 86.6 dB at ss_hot.
+
+## Stability deck stopped at ss_cold on the extracted sampler
+The stability deck's transient reference stopped at t = 0 with "timestep too small" at ss_cold once the sampler was extracted. The input switches of its hold-phase circuit have a constant clock, and with a constant CKB the bootstrap has two operating points; the operating point put their gates at 1.2 V with H low, a half-open switch. Fix: the deck starts those switches in their off state with .ic (gate and CB at 0, H and CT at VDD). The stability bench at ss_cold then gives 89.1 deg of differential margin.
