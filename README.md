@@ -40,7 +40,41 @@ In track (P1) each input is sampled onto a 2 pF MIM capacitor through a constant
 | P1, P1E, P2 | input | non-overlapping phases: P1E falls at T/2 - 2.0 ns, P1 at T/2 - 1.5 ns, P2 is high from T/2 - 0.5 ns to T - 1.0 ns |
 | TRIM0..TRIM4 | input | offset-binary trim code, static |
 
-RESULTS_PLACEHOLDER
+## Results
+
+Unless a row says otherwise, each figure below comes from the benches of a fresh-clone run of `bash .ci/run` on 2026-12-22 (the commit that started the hold-phase switches in their off state), which simulated the extracted sampler with every other block as schematic. The run was read bench by bench before it ended. Worst is the worst of the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V).
+
+| Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.032 mV | tt | met |
+| Held error, full-scale staircase (function) | at most 1 mV | 0.090 mV | ss_hot | met |
+| SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 74.1 dB | ss_hot | met on the extracted sampler |
+| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 86.6 dB | ss_hot | met on the extracted sampler, `signoff sim signoff/sampler.toml sampling --corner ss_hot` before XMNI was widened; the other corners are run by CI |
+| Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.019 % | ss_hot | met |
+| Settling error at 40 MS/s (stretch) | at most 0.1 % | 2.5 % | ss_hot | missed, stretch (`signoff sim`, ss_hot and ss_cold) |
+| Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.45 mV | tt, sample 7 | met on the schematic (`signoff sim ... trim` at tt and ss_hot, 10 samples each, before the sampler was extracted; ff_cold gave 0.13 to 0.48 mV) |
+| Trim range (trim_range) | at least 15 mV | 16.27 mV | ss_hot, sample 1 | met on the schematic, same runs |
+| Differential phase margin (phase_margin) | at least 55 deg | 82.9 deg | ff_cold | met; at ff_cold taken about the deck's default levels (see signoff/pending) |
+| Common-mode phase margin (cm_phase_margin) | at least 55 deg | 108 deg | ss_cold | met |
+| Bias start-up from the zero-current state (startup) | at most 5 us | 0.79 us | ss_cold | met |
+| SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.22 dB | ff_cold | met (ss corners still running when read) |
+| Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 4.22 mW | tt | met |
+| Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -479 mV | ff_cold | missed, listed in signoff/pending |
+| Reverse junction margin (junction_stress) | at least 0 mV | 611 mV | ss_hot | met |
+| Model against transistors (model_agreement) | at most 0.5 mV | not built | | listed in signoff/pending |
+| Logic bench, reset, slack, routing | | not built | | listed in signoff/pending |
+
+The project's own rows:
+
+| Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Output common mode from VCM (output_common_mode) | at most 20 mV | 16.2 mV | ss_cold | met; 21.9 mV at the ss_low_rc crossing, listed |
+| Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 99.6 deg | tt | met at tt, ss_cold and ff_cold |
+| Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.65 us | ss_hot | met on the first-cut netlist (`signoff sim`); the CI run's powerup benches had not finished when read |
+| Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 638 mV | ss_cold | missed, listed in signoff/pending |
+| Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
+
+The crossings are in doc/crossings.md, written by `make crossings`.
 
 ## Commands
 
@@ -76,6 +110,5 @@ Magic's sky130 extraction gives no well diodes, so the extracted sampler carries
 
 ## Notes
 
-- One sfdr run at tt (132 clock periods of the whole macro) took 368 CPU-seconds, about 2.8 s a period, on the first-cut netlist. The whole of `bash .ci/run` took about 21 minutes on 8 cores, most of it the trim rows (30 samples of 11 transients) and the sfdr rows.
-- Every figure in this file comes from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+- One sfdr run at tt with the extracted sampler took 539 CPU-seconds (132 clock periods, about 4.1 s a period), against 368 s on the first-cut schematic.
 - The design's failures and their fixes are kept in doc/failures.md, and the design review's findings in doc/design_review.rst.
