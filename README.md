@@ -57,7 +57,7 @@ Unless a row says otherwise, each figure below comes from the benches of a fresh
 | Differential phase margin (phase_margin) | at least 55 deg | 82.9 deg | ff_cold | met; at ff_cold taken about the deck's default levels (see signoff/pending) |
 | Common-mode phase margin (cm_phase_margin) | at least 55 deg | 108 deg | ss_cold | met |
 | Bias start-up from the zero-current state (startup) | at most 5 us | 0.79 us | ss_cold | met |
-| SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.22 dB | ff_cold | met (ss corners still running when read) |
+| SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.22 dB | ff_cold | met |
 | Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 4.22 mW | tt | met |
 | Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -479 mV | ff_cold | missed, listed in signoff/pending |
 | Reverse junction margin (junction_stress) | at least 0 mV | 611 mV | ss_hot | met |
@@ -69,7 +69,7 @@ The project's own rows:
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Output common mode from VCM (output_common_mode) | at most 20 mV | 16.2 mV | ss_cold | met; 21.9 mV at the ss_low_rc crossing, listed |
-| Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 99.6 deg | tt | met at tt, ss_cold and ff_cold |
+| Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | met |
 | Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.65 us | ss_hot | met on the first-cut netlist (`signoff sim`); the CI run's powerup benches had not finished when read |
 | Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 638 mV | ss_cold | missed, listed in signoff/pending |
 | Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
