@@ -54,8 +54,8 @@ Unless a row says otherwise, each figure below comes from the benches of a fresh
 | Settling error at 40 MS/s (stretch) | at most 0.1 % | 2.5 % | ss_hot | missed, stretch (`signoff sim`, ss_hot and ss_cold) |
 | Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.45 mV | tt, sample 7 | met on the schematic (`signoff sim ... trim` at tt and ss_hot, 10 samples each, before the sampler was extracted; ff_cold gave 0.13 to 0.48 mV) |
 | Trim range (trim_range) | at least 15 mV | 16.27 mV | ss_hot, sample 1 | met on the schematic, same runs |
-| Differential phase margin (phase_margin) | at least 55 deg | 82.9 deg | ff_cold | met; at ff_cold taken about the deck's default levels (see signoff/pending) |
-| Common-mode phase margin (cm_phase_margin) | at least 55 deg | 108 deg | ss_cold | met |
+| Differential phase margin (phase_margin) | at least 55 deg | 84.9 deg | tt | met at tt, ss_hot and ss_cold; the ff_cold run stops at t = 0 and is void, listed in signoff/pending |
+| Common-mode phase margin (cm_phase_margin) | at least 55 deg | 108 deg | ss_cold | met at tt, ss_hot and ss_cold; ff_cold void, listed |
 | Bias start-up from the zero-current state (startup) | at most 5 us | 0.79 us | ss_cold | met |
 | SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.22 dB | ff_cold | met |
 | Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 4.22 mW | tt | met |
@@ -69,7 +69,7 @@ The project's own rows:
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Output common mode from VCM (output_common_mode) | at most 20 mV | 16.2 mV | ss_cold | met; 21.9 mV at the ss_low_rc crossing, listed |
-| Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | met |
+| Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | met at tt, ss_hot and ss_cold; ff_cold void, listed |
 | Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.65 us | ss_hot | met on the first-cut netlist (`signoff sim`); the CI run's powerup benches had not finished when read |
 | Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 638 mV | ss_cold | missed, listed in signoff/pending |
 | Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
