@@ -99,4 +99,4 @@ The same device set the sfdr row's margin. With the narrow XMNI and the sampler 
 The first sampling bench left the flip open and the top plates floating in hold, so each track started with both plates far from their levels, and the sampler alone gave 31 to 35 dB. The bench now holds the plates with an ideal hold amplifier in the OTA's place and the macro's flip switches, as in the macro, and the extracted sampler gives 86.6 dB at ss_hot.
 
 ## Stability deck stopped at ss_cold on the extracted sampler
-The stability deck's transient reference stopped at t = 0 with "timestep too small" at ss_cold once the sampler was extracted. The input switches of its hold-phase circuit have a constant clock, and with a constant CKB the bootstrap has two operating points; the operating point put their gates at 1.2 V with H low, a half-open switch. Fix: the deck starts those switches in their off state with .ic (gate and CB at 0, H and CT at VDD). The stability bench at ss_cold then gives 89.1 deg of differential margin. At ff_cold the same reference still stops at t = 0, at a node of the hold-phase circuit's VBCM replica, with or without that .ic and with gear integration; its cause is not found, and the hold_operating_point row is listed in signoff/pending.
+The stability deck's transient reference stopped at t = 0 with "timestep too small" at ss_cold once the sampler was extracted. The input switches of its hold-phase circuit have a constant clock, and with a constant CKB the bootstrap has two operating points; the operating point put their gates at 1.2 V with H low, a half-open switch. Fix: the deck starts those switches in their off state with .ic (gate and CB at 0, H and CT at VDD). The stability bench at ss_cold then gives 89.1 deg of differential margin. At ff_cold the same reference still stops at t = 0, at a node of the hold-phase circuit's VBCM replica, with or without that .ic and with gear integration; its cause is not found. The error voids the whole ff_cold run, so every stability row is listed in signoff/pending.
