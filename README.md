@@ -49,7 +49,7 @@ Unless a row says otherwise, each figure below comes from the benches of a fresh
 | Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.032 mV | tt | met |
 | Held error, full-scale staircase (function) | at most 1 mV | 0.090 mV | ss_hot | met |
 | SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 74.1 dB | ss_hot | met on the extracted sampler |
-| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 86.6 dB | ss_hot | met on the extracted sampler, `signoff sim signoff/sampler.toml sampling --corner ss_hot` before XMNI was widened; the other corners are run by CI |
+| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 89.6 dB | ss_hot | met with the sampler extracted, but the switches block that the bench uses has no layout, so the row is listed in signoff/pending |
 | Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.019 % | ss_hot | met |
 | Settling error at 40 MS/s (stretch) | at most 0.1 % | 2.5 % | ss_hot | missed, stretch (`signoff sim`, ss_hot and ss_cold) |
 | Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.45 mV | tt, sample 7 | met on the schematic (`signoff sim ... trim` at tt and ss_hot, 10 samples each, before the sampler was extracted; ff_cold gave 0.13 to 0.48 mV) |
@@ -104,7 +104,7 @@ trim/hawtrak_trim_search.py is the production procedure that sets a part's trim 
 
 ![Sampler core](doc/sampler_layout.png)
 
-The drawn core is hawtrak_sampler, 205.5 by 79.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings. signoff/sampler.toml holds the core to DRC in KLayout and Magic, to LVS, and to the sampling row. The picture is written by layout/render.py from the script's GDS.
+The drawn core is hawtrak_sampler, 205.5 by 79.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings. signoff/sampler.toml holds the core to DRC in KLayout and Magic and to LVS, which it passes, and to the sampling row, which stays listed until the switches block that its bench uses is drawn. The picture is written by layout/render.py from the script's GDS.
 
 Magic's sky130 extraction gives no well diodes, so the extracted sampler carries no p-well, deep n-well or n-well junctions. The same bootstrap cell in the flip switches keeps them as estimates on the schematic, where the stress bench checks them.
 
