@@ -70,7 +70,8 @@ The project's own rows:
 |---|---|---|---|---|
 | Output common mode from VCM (output_common_mode) | at most 20 mV | 16.2 mV | ss_cold | met; 21.9 mV at the ss_low_rc crossing, listed |
 | Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | met at tt, ss_hot and ss_cold; ff_cold void, listed |
-| Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.65 us | ss_hot | met on the first-cut netlist (`signoff sim`); the CI run's powerup benches had not finished when read |
+| Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.90 us | ss_cold | met |
+| Output common mode within 5 mV after the ramp (powerup_common_mode) | at most 5 us | 2.15 us | ss_cold | met |
 | Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 638 mV | ss_cold | missed, listed in signoff/pending |
 | Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
 
