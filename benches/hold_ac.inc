@@ -9,6 +9,11 @@
 .param tp_dc=1.0 tn_dc=1.0 out_dm=0 cmc_shift=0 boost=1.5 dclaw=0
 .param va_p=0 va_n=0 ia_p=0 ia_n=0
 .param vs_1=0 is_1=0
+* hon = 0 leaves the hold-phase circuit unpowered through the transient reference;
+* the levels hand-over sets it to 1. Powered, that circuit has its switches frozen
+* in their hold state with floating boost nodes, and at ff_cold the transient
+* stopped at t = 0 on its VBCM node, which voided the whole run.
+.param hon=0
 
 * transient reference: the macro itself, zero input, for the hold-phase levels;
 * dclaw stays 0 through the transient so the DC paths below hold fixed levels
@@ -18,46 +23,45 @@ RIP vcm inp 500
 RIN vcm inn 500
 .ic v(xdut.cmc)={cmcic} v(outp)={vcm} v(outn)={vcm}
 
-* hold-phase loop, built from the leaf blocks with every switch in its hold state
-XB_BIAS vbn vbp vbcn vbcp vbt vtp vdd 0 hawtrak_bias
-XB_TRIM 0 0 0 0 vdd vcm vbt trp trn vdd 0 hawtrak_trimdac
-XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 vdd 0 hawtrak_ota
-XB_CMFB yp yn vcm vbcm cmc 0 vdd vdd 0 vdd 0 hawtrak_cmfb
-XB_SAMP vcm vcm bp bn tp tn vdd vdd 0 hawtrak_sampler
+* hold-phase loop, built from the leaf blocks with every switch in its hold state,
+* on its own supply and common mode so that it can be left unpowered
+VDDH vddh 0 {hon*vdd}
+VCMH vcmh 0 {hon*vcm}
+XB_BIAS vbn vbp vbcn vbcp vbt vtp vddh 0 hawtrak_bias
+XB_TRIM 0 0 0 0 vddh vcmh vbt trp trn vddh 0 hawtrak_trimdac
+XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 vddh 0 hawtrak_ota
+XB_CMFB yp yn vcmh vbcm cmc 0 vddh vddh 0 vddh 0 hawtrak_cmfb
+XB_SAMP vcmh vcmh bp bn tp tn vddh vddh 0 hawtrak_sampler
 
 * flip switches: the bootstrap's main device with its held gate drive
 XFLP yp gfp bp yp sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFLN yn gfn bn yn sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 EGFP gfp yp vol='boost'
 EGFN gfn yn vol='boost'
-XCBP yp vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCBN yn vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCBP yp vcmh sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCBN yn vcmh sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * DC paths to the transient levels, open above 1 kHz and noiseless
 * The input switches' boosted gates have no DC path in hold, and a floating
 * gate turns the switch half on in the operating point; they are discharged there.
 RGP xb_samp.gp 0 10Meg noisy=0
 RGN xb_samp.gn 0 10Meg noisy=0
-* The held switch is bistable with its clock at a constant level, so the transient
-* starts it in its off state; from the other state the reference stopped at t = 0.
-.ic v(xb_samp.gp)=0 v(xb_samp.gn)=0 v(xb_samp.hp)={vdd} v(xb_samp.hn)={vdd}
-+ v(xb_samp.ctp)={vdd} v(xb_samp.ctn)={vdd} v(xb_samp.cbp)=0 v(xb_samp.cbn)=0
 LTP tp tpdc 1G
 LTN tn tndc 1G
 LCMC cmc cmcdc 1G
 * The top plates keep their hold-phase charge, so at DC their difference follows
 * the bottom plates' difference; this closes the differential loop at DC, and the
 * common mode stays at the transient level.
-ETPDC tpdc 0 vol='tp_dc + dclaw*(v(bp) - v(bn) - out_dm)/2'
-ETNDC tndc 0 vol='tn_dc - dclaw*(v(bp) - v(bn) - out_dm)/2'
+ETPDC tpdc 0 vol='hon*tp_dc + dclaw*(v(bp) - v(bn) - out_dm)/2'
+ETNDC tndc 0 vol='hon*tn_dc - dclaw*(v(bp) - v(bn) - out_dm)/2'
 * CMC follows the switched-capacitor law at DC: its charge fixes CMC - VBCM
 * against the output common mode less VCM, with the offset the transient shows
-ECMCDC cmcdc 0 vol='v(vbcm) + dclaw*((v(yp) + v(yn))/2 - v(vcm)) + cmc_shift'
+ECMCDC cmcdc 0 vol='v(vbcm) + dclaw*((v(yp) + v(yn))/2 - v(vcmh)) + cmc_shift'
 
 * trim reference loop on its own: VCM to RT is its closed-loop response
-XR_TRIM 0 0 0 0 vdd vcmr vbt trpr trpr vdd 0 hawtrak_trimdac
-VCMR vcmr 0 DC {vcm} AC 1
-VTRPR trpr 0 0.5
+XR_TRIM 0 0 0 0 vddh vcmr vbt trpr trpr vddh 0 hawtrak_trimdac
+VCMR vcmr 0 DC {hon*vcm} AC 1
+VTRPR trpr 0 {hon*0.5}
 
 * loop-break probes between each OTA output and its load (double injection)
 VMXP ox_p jp 0

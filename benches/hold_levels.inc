@@ -26,6 +26,7 @@ alterparam tp_dc = $&tp_level
 alterparam tn_dc = $&tn_level
 alterparam out_dm = $&out_dm_level
 alterparam dclaw = 1
+alterparam hon = 1
 alterparam cmc_shift = $&shift_level
 alterparam boost = $&boost_level
 reset

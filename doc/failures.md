@@ -100,3 +100,4 @@ The first sampling bench left the flip open and the top plates floating in hold,
 
 ## Stability deck stopped at ss_cold on the extracted sampler
 The stability deck's transient reference stopped at t = 0 with "timestep too small" at ss_cold once the sampler was extracted. The input switches of its hold-phase circuit have a constant clock, and with a constant CKB the bootstrap has two operating points; the operating point put their gates at 1.2 V with H low, a half-open switch. Fix: the deck starts those switches in their off state with .ic (gate and CB at 0, H and CT at VDD). The stability bench at ss_cold then gives 89.1 deg of differential margin. At ff_cold the same reference still stops at t = 0, at a node of the hold-phase circuit's VBCM replica, with or without that .ic and with gear integration; its cause is not found. The error voids the whole ff_cold run, so every stability row is listed in signoff/pending.
+Later fix: the transient reference does not need the hold-phase circuit at all, which only takes its levels afterwards, yet that circuit was powered through it with its switches frozen in their hold state. The hold-phase circuit now has its own supply and common mode (VDDH, VCMH), held at 0 V through the transient and raised to VDD and VCM with the levels; the .ic went with it. `signoff sim signoff/hawtrak.toml stability --corner C` then met every stability row at tt, ss_hot, ss_cold and ff_cold (differential margin 83.0 deg at ff_cold, 84.9 to 89.1 deg elsewhere), on the extracted sampler, and noise met snr at ff_cold and ss_cold.
