@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -140,12 +141,20 @@ def read_raw(path):
     """Time and {node: volts} from an ngspice ASCII raw file."""
     if not path.is_file():
         raise Failure(f"{path} does not exist")
-    header, found, body = path.read_text(errors="replace").partition("\nValues:\n")
+    # Read the header line by line, then the values in one piece; the values of a
+    # whole stress run take over a gigabyte of text
+    lines, found = [], False
+    with path.open("rb") as handle:
+        for line in handle:
+            if line.rstrip(b"\r\n") == b"Values:":
+                found = True
+                break
+            lines.append(line.decode(errors="replace").rstrip("\r\n"))
+        body = handle.read() if found else b""
     if not found:
         raise Failure(f"{path} has no 'Values:' line (is it an ASCII raw file?)")
 
     # Read the header
-    lines = header.splitlines()
     fields = dict(line.split(":", 1) for line in lines if ":" in line and not line[:1].isspace())
     try:
         count = int(fields["No. Variables"])
@@ -162,9 +171,12 @@ def read_raw(path):
 
     # Read the values, one point index then every vector
     try:
-        values = np.array(body.split(), dtype=float)
-    except ValueError as error:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", DeprecationWarning)
+            values = np.fromstring(body, sep=" ")
+    except (ValueError, DeprecationWarning) as error:
         raise Failure(f"{path}: a value does not parse ({error})") from None
+    del body
     if points < 2 or values.size != points * (count + 1):
         raise Failure(f"{path}: {values.size} numbers, where {points} points of {count} vectors need {points * (count + 1)}")
     values = values.reshape(points, count + 1)

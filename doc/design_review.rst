@@ -187,3 +187,21 @@ The redesigned bootstrap was read against the specification and the plan before 
      - high
      - A cascoded pull-down of H to CB on a local inverted clock, and a 0.42 um XMNI so that CB rises slowly enough for H to follow.
      - ``bootstrap`` and ``stress``.
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - At the start of hold, with the input low and falling (ff_cold, first hold after the clocks start), XMNHG drains the kick on H into the falling CB. XMPS stays on, G stays near 1.45 V and the switch latches half on for the whole hold. At the next track start H is kicked 0.48 V below ground.
+     - high
+     - XMNHG returns to IN instead of CB, so the kick on H is kept while CB falls.
+     - ``stress`` at ff_cold and ss_cold (H stays at or above 0.18 V at ff_cold).

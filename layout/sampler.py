@@ -10,9 +10,9 @@ import gdstk
 BOOTSTRAP = [
     ("XMS", "nfet", 12.0, 0.15, 4, "OUT", "G", "IN", "CB", "CB"),
     ("XMNI", "nfet", 3.0, 0.15, 1, "CB", "G", "IN", "CB", "CB"),
-    ("XMNHG", "nfet", 0.42, 0.5, 1, "H", "G", "CB", "CB", "CB"),
+    ("XMNHG", "nfet", 0.42, 0.5, 1, "H", "G", "IN", "CB", "CB"),
     ("XMGD", "nfet", 1.0, 0.15, 1, "G", "H", "CB", "CB", "CB"),
-    ("XMPT", "pfet", 1.5, 0.15, 1, "CT", "G", "VDD", "CT", "CT"),
+    ("XMPT", "pfet_lvt", 3.0, 0.35, 1, "CT", "G", "VDD", "CT", "CT"),
     ("XMPS", "pfet", 3.0, 0.15, 1, "G", "H", "CT", "CT", "CT"),
     ("XMPH", "pfet", 1.26, 0.15, 1, "H", "G", "CT", "CT", "CT"),
     ("XMKP", "pfet", 1.68, 0.15, 1, "CKL", "CKB", "VDD", "VDD", "VDD"),
@@ -46,7 +46,7 @@ LAYER = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "polyres": (66, 13), "rpm": (86, 20),
+    "npc": (95, 20), "polyres": (66, 13), "rpm": (86, 20), "lvtn": (125, 44),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
         "met4": (71, 5), "met5": (72, 5)}
@@ -67,10 +67,11 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-# Drawing into the top cell, mirrored about x = 0 when flip is set
+# Drawing into a cell (the top cell unless given), mirrored about x = 0 when flip is set
 class Pen:
-    def __init__(self, x0=0.0, y0=0.0, flip=False):
+    def __init__(self, x0=0.0, y0=0.0, flip=False, cell=None):
         self.x0, self.y0, self.flip = x0, y0, flip
+        self.cell = top if cell is None else cell
 
     def x(self, x):
         return -(self.x0 + x) if self.flip else self.x0 + x
@@ -78,8 +79,8 @@ class Pen:
     def rect(self, layer, x0, y0, x1, y1):
         xa, xb = sorted((self.x(x0), self.x(x1)))
         ya, yb = sorted((self.y0 + y0, self.y0 + y1))
-        top.add(gdstk.rectangle((snap(xa), snap(ya)), (snap(xb), snap(yb)),
-                                layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+        self.cell.add(gdstk.rectangle((snap(xa), snap(ya)), (snap(xb), snap(yb)),
+                                      layer=LAYER[layer][0], datatype=LAYER[layer][1]))
 
     def box(self, layer, x, y, width, height):
         x, y = snap(x), snap(y)
@@ -106,21 +107,24 @@ class Pen:
 
     def label(self, layer, x, y, text, width=0.3, height=0.3):
         self.box(layer, x, y, width, height)
-        top.add(gdstk.Label(text, (snap(self.x(x)), snap(self.y0 + y)),
-                            layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+        self.cell.add(gdstk.Label(text, (snap(self.x(x)), snap(self.y0 + y)),
+                                  layer=TEXT[layer][0], texttype=TEXT[layer][1]))
         xa, xb = sorted((self.x(x - width / 2), self.x(x + width / 2)))
-        top.add(gdstk.rectangle((snap(xa), snap(self.y0 + y - height / 2)),
-                                (snap(xb), snap(self.y0 + y + height / 2)),
-                                layer=PIN[layer][0], datatype=PIN[layer][1]))
+        self.cell.add(gdstk.rectangle((snap(xa), snap(self.y0 + y - height / 2)),
+                                      (snap(xb), snap(self.y0 + y + height / 2)),
+                                      layer=PIN[layer][0], datatype=PIN[layer][1]))
 
 
-# Transistor, diffusion lower left at (x, y); returns its pins and footprint
+# Transistor, diffusion lower left at (x, y); returns its pins and footprint.
+# A kind ending in _lvt (nfet_lvt, pfet_lvt) gets LVTN over its diffusion.
 def transistor(pen, x, y, kind, w, l, fingers, drain, gate, source):
     sd, finger = 0.29, w / fingers
     width = fingers * l + (fingers + 1) * sd
     pen.rect("diff", x, y, x + width, y + finger)
-    pen.rect("nsdm" if kind == "nfet" else "psdm", x - 0.125, y - 0.125,
+    pen.rect("nsdm" if kind.startswith("nfet") else "psdm", x - 0.125, y - 0.125,
              x + width + 0.125, y + finger + 0.125)
+    if kind.endswith("_lvt"):
+        pen.rect("lvtn", x - 0.18, y - 0.18, x + width + 0.18, y + finger + 0.18)
 
     # Draw the gates and their contact bar
     bar0, bar1 = y + finger + 0.25, y + finger + 0.58
@@ -227,14 +231,14 @@ def resistor(pen, x, y, w, l, left, right):
 
 
 # One bootstrapped switch, capacitors outermost; returns its pins and width
-def bootstrap(pen):
+def bootstrap(pen, devices=BOOTSTRAP, capacitors=CAPACITORS, wells=WELLS):
     pins, groups = [], {}
-    for device in BOOTSTRAP:
-        groups.setdefault(WELLS[device[9]][0], []).append(device)
+    for device in devices:
+        groups.setdefault(wells[device[9]][0], []).append(device)
 
     # Place the capacitors outermost
     x = 0.0
-    for name, side, top_net, bottom_net in CAPACITORS:
+    for name, side, top_net, bottom_net in capacitors:
         plate = side + 0.28
         cap_x, cap_y = x + plate / 2, 6.0 - plate / 2
         tab_x, tab_y = mim(pen, cap_x, cap_y, side, (0, 1), side / 4)
@@ -248,8 +252,8 @@ def bootstrap(pen):
 
     # Place the n-well devices
     for well in dict.fromkeys(d[9] for d in groups.get("nw", [])):
-        devices = [d for d in groups["nw"] if d[9] == well]
-        group_pins, outer = well_row(pen, x + 0.2, devices, "n", WELLS[well][1])
+        members = [d for d in groups["nw"] if d[9] == well]
+        group_pins, outer = well_row(pen, x + 0.2, members, "n", wells[well][1])
         pen.rect("nwell", *grow(outer, 0.18))
         pins += group_pins
         x = outer[2] + 0.18 + 1.5
@@ -260,8 +264,8 @@ def bootstrap(pen):
     if "dnw" in groups:
         holes = []
         for well in dict.fromkeys(d[9] for d in groups["dnw"]):
-            devices = [d for d in groups["dnw"] if d[9] == well]
-            group_pins, outer = well_row(pen, x, devices, "p", WELLS[well][1])
+            members = [d for d in groups["dnw"] if d[9] == well]
+            group_pins, outer = well_row(pen, x, members, "p", wells[well][1])
             holes.append(grow(outer, 0.3))
             pins += group_pins
             x = outer[2] + 0.3 + 1.4 + 0.3
@@ -275,7 +279,7 @@ def bootstrap(pen):
                               [gdstk.rectangle(h[:2], h[2:]) for h in holes], "not")
         for polygon in nwell:
             points = [(snap(pen.x(px)), snap(pen.y0 + py)) for px, py in polygon.points]
-            top.add(gdstk.Polygon(points, *LAYER["nwell"]))
+            pen.cell.add(gdstk.Polygon(points, *LAYER["nwell"]))
         ring_pin, outer = ring(pen, grow(well, 0.4), "p", "VSS")
         pins.append(ring_pin)
         x = outer[2] + 0.7

@@ -1,6 +1,5 @@
 * Hawtrak constant-Vgs bootstrapped switch
-* G, H, CT and CB are ports only so that each caller can hang its own wire loads and
-* well junctions on them; a drawn caller gets both from extraction instead.
+* G, H, CT and CB are ports only so that a caller can probe them or hang loads on them.
 .subckt hawtrak_bootstrap IN OUT CKB G H CT CB VDD VSS wmain=12 wbranch=3 cside=14.0 kside=4.5 bside=8.0
 
 * main switch; its p-well is the boost capacitor's bottom plate, at IN in track and VSS in hold
@@ -16,7 +15,8 @@ XCBL CB VSS sky130_fd_pr__cap_mim_m3_1 w={bside} l={bside}
 * XMNB is weak so that CB falls over about a nanosecond at the start of hold and H,
 * tied to CT by XMPH, can follow it down. XMNBD holds CB firmly through the start of
 * track, when the kick on H would otherwise pull CB and G below ground.
-XMPT CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* XMPT is lvt so that CT, its own n-well, follows VDD more closely in the supply ramp
+XMPT CT G VDD CT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNBD CB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -38,8 +38,10 @@ XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as=
 XCK H KB sky130_fd_pr__cap_mim_m3_1 w={kside} l={kside}
 XRK CKB KB VSS sky130_fd_pr__res_high_po w=0.35 l=2
 
-* H follows CB in track and CT in hold
-XMNHG H G CB CB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* H follows IN in track and CT in hold
+* XMNHG returns to IN, not CB: at the start of hold CB falls at once, and through XMNHG
+* it drained the kick on H, so XMPS stayed on and the switch latched half on.
+XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * pull H to CB at the start of track, cascoded because H rides above VDD at the start of hold

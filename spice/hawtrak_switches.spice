@@ -41,20 +41,10 @@ XCEB EB VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XMWV TW E VTP TW sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWS TW EB WS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWT WS P1ED VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDTW TW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300e-12 perim=140e-6
-XDTD VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=100e-12 perim=44e-6
 
 * flip switches, bootstrapped from the output side (no plain device passes 1.15 V at ss_cold)
 XFLIPP OUTP BOTP Q2B GFP HFP CTFP CBFP VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=9.0 kside=5.5 bside=8.0
 XFLIPN OUTN BOTN Q2B GFN HFN CTFN CBFN VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=9.0 kside=5.5 bside=8.0
-
-* flip switch wells (area in m^2, perimeter in m): CB p-well in a deep n-well at VDD, CT n-well to substrate
-XDWFP CBFP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=56e-6
-XDWFN CBFN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=56e-6
-XDDFP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=128e-12 perim=56e-6
-XDDFN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=128e-12 perim=56e-6
-XDCFP VSS CTFP sky130_fd_pr__model__parasitic__diode_ps2dn area=60e-12 perim=31e-6
-XDCFN VSS CTFN sky130_fd_pr__model__parasitic__diode_ps2dn area=60e-12 perim=31e-6
 
 * output reset in track, lvt transmission gate
 XMRN OUTP Q1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -68,19 +58,4 @@ XCQ1 Q1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCQ1B Q1B VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCP2D P2D VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCQ2 Q2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* wire loads (estimate)
-CWCK CK VSS 20f
-CWCKB CKB VSS 20f
-CWE E VSS 30f
-CWQ2 Q2 VSS 15f
-CWQ2B Q2B VSS 15f
-CWGFP GFP VSS 6f
-CWGFN GFN VSS 6f
-CWHFP HFP VSS 2f
-CWHFN HFN VSS 2f
-CWCTFP CTFP VSS 8f
-CWCTFN CTFN VSS 8f
-CWCBFP CBFP VSS 8f
-CWCBFN CBFN VSS 8f
 .ends hawtrak_switches

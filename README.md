@@ -94,7 +94,7 @@ On a fresh machine, `bash .ci/run` installs what the tests use (make, pytest, nu
 | Target | What it does |
 |---|---|
 | `make sizes` | device tables from the kit, then the sizing script; writes build/design/sizes.json |
-| `make layout` | draws the sampler core into build/layout/hawtrak_sampler.gds and renders doc/sampler_layout.png (layout/render.py writes the picture) |
+| `make layout` | draws the sampler core and the switches block into build/layout/ and renders doc/sampler_layout.png and doc/switches_layout.png |
 | `make crossings` | runs the function, stability, startup and stress benches once at each crossing of the specification's ranges and rewrites doc/crossings.md; outside CI |
 
 ## Trim procedure
@@ -105,9 +105,15 @@ trim/hawtrak_trim_search.py is the production procedure that sets a part's trim 
 
 ![Sampler core](doc/sampler_layout.png)
 
-The drawn core is hawtrak_sampler, 205.5 by 79.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings. signoff/sampler.toml holds the core to DRC in KLayout and Magic and to LVS, which it passes, and to the sampling row, which stays listed until the switches block that its bench uses is drawn. The picture is written by layout/render.py from the script's GDS.
+The drawn core is hawtrak_sampler, 205.9 by 79.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings.
 
-Magic's sky130 extraction gives no well diodes, so the extracted sampler carries no p-well, deep n-well or n-well junctions. The same bootstrap cell in the flip switches keeps them as estimates on the schematic, where the stress bench checks them.
+![Switches block](doc/switches_layout.png)
+
+The switches block, hawtrak_switches, is 319.1 by 53.8 um. Each half holds a flip bootstrap and its 60 um top-plate switch, whose p-well TW is a second hole in the same deep n-well, and the two halves are mirror images about the block's axis. The clock inverters, the output reset gate and the TW pull-down sit between the halves, with the inverters' MIM loads above the routing tracks.
+
+signoff/sampler.toml holds both blocks to DRC in KLayout and Magic, to LVS and to the sampling row, which it simulates on both extracted layouts. signoff/hawtrak.toml simulates the extracted sampler, but keeps the switches block on its schematic, because with its drawn wiring the flip bootstraps stay on through their hold during start-up (doc/failures.md, listed in signoff/pending). layout/sampler.py and layout/switches.py write the GDS, and layout/render.py writes the pictures.
+
+Magic's sky130 extraction gives no well diodes, so neither extracted block carries its p-well, deep n-well or n-well junctions, and the schematics leave them out, with the switches block's wire-load estimates, so that LVS matches. The stress bench checks every MOSFET's source, drain and body junctions. Those well junctions are never forward-biased by construction (TW is at or below VTP, the CB p-wells at or below VDD in a deep n-well at VDD, and each CT n-well at or above VSS), but their capacitance is missing from every simulation.
 
 ## Notes
 

@@ -101,3 +101,17 @@ The first sampling bench left the flip open and the top plates floating in hold,
 ## Stability deck stopped at ss_cold on the extracted sampler
 The stability deck's transient reference stopped at t = 0 with "timestep too small" at ss_cold once the sampler was extracted. The input switches of its hold-phase circuit have a constant clock, and with a constant CKB the bootstrap has two operating points; the operating point put their gates at 1.2 V with H low, a half-open switch. Fix: the deck starts those switches in their off state with .ic (gate and CB at 0, H and CT at VDD). The stability bench at ss_cold then gives 89.1 deg of differential margin. At ff_cold the same reference still stops at t = 0, at a node of the hold-phase circuit's VBCM replica, with or without that .ic and with gear integration; its cause is not found. The error voids the whole ff_cold run, so every stability row is listed in signoff/pending.
 Later fix: the transient reference does not need the hold-phase circuit at all, which only takes its levels afterwards, yet that circuit was powered through it with its switches frozen in their hold state. The hold-phase circuit now has its own supply and common mode (VDDH, VCMH), held at 0 V through the transient and raised to VDD and VCM with the levels; the .ic went with it. `signoff sim signoff/hawtrak.toml stability --corner C` then met every stability row at tt, ss_hot, ss_cold and ff_cold (differential margin 83.0 deg at ff_cold, 84.9 to 89.1 deg elsewhere), on the extracted sampler, and noise met snr at ff_cold and ss_cold.
+
+## Input switch latched half on at the first hold
+The stress bench at ff_cold showed H of the negative input switch 0.48 V below ground at the second track start, so XMNHC saw 2.38 V from gate to source. The cause was one hold earlier. At the first hold after the clocks started, with that input near 0.5 V and falling, the switch never turned off: G stayed near 1.45 V with H at CB, and the held sample was taken through a half-open switch. At each hold start XMNB pulls CB down at once, and XMNHG, still on while G is high, drained the kick on H into the falling CB. XMPS then stayed on, so XMGD had to discharge the whole boost capacitor, and H fell below XMGD's threshold before G did. Fix: XMNHG returns to IN instead of CB. In track CB sits at IN, so H still follows the input, but at the start of hold the kick on H is no longer drained. At ff_cold the gate now falls to 0.18 V within 1.5 ns on both sides and H stays at or above 0.18 V. At ss_cold H also lags CB less in track (0.25 V against 0.28 V), because IN moves ahead of CB. The macro's oxide margin at ff_cold went from -479 mV to -272 mV, and the rest of it comes from the start-up transient. These figures come from the stress deck of the previous fresh-clone run, rerun with the changed bootstrap on the extracted sampler and the schematic switches.
+
+A trial with XMNHG returned to CB through a pfet gated by CKB also removed the latch. It made H lag CB by up to 0.43 V in track at ss_cold, because that pfet is weak with its source near 0.9 V and its body at VDD.
+
+## Precharge pfet made lvt for the supply ramp
+During the supply ramp each boost capacitor's top plate CT, which is also the n-well of the precharge pfet XMPT and of XMPS and XMPH, lags VDD until XMPT turns on, and the source junction of XMPT is forward-biased meanwhile. This is the third attempt on that window, after the bench clocks that hold every phase low during the ramp and the switched top-plate p-well. XMPT is now a pfet_01v8_lvt of 3/0.35 um (the lvt pfet has no model below 0.35 um), which turns on at a lower supply. In the stress deck of the previous fresh-clone run, rerun on the changed cells, the ramp window went from 639 mV to 383 mV at ss_cold and from 521 mV to 372 mV at ff_cold, and the largest forward bias in the ramp moved to the flip switch's drain junction (418 mV, ss_cold). The window still misses the 300 mV row. A MOSFET cannot hold a floating well within 300 mV of a supply that is still below its threshold, so meeting it would take a capacitor from CT to VDD, which costs boost in track.
+
+## Stress post script ran out of memory
+Four stress runs of the macro at once ended with their post scripts killed (exit -9). The script split the 1.6 GB ASCII raw file into a list of Python strings, which took several gigabytes for each run. It now reads the header line by line and parses the values with numpy in one pass, which peaks at 3.3 GB and takes 25 s a run.
+
+## Drawn switches block: flip bootstraps stay on at start-up
+With the switches block simulated from its extracted layout, both flip bootstraps stayed on through their hold from the first clock period to at least 800 ns at ss_cold, while the outputs sat near ground during start-up. H was held near the output by XMNHG, G stayed 1.4 V above it, and at each following track start H was kicked 0.5 V below ground (oxide margin -511 mV, forward bias 546 mV at ss_cold, stress bench). On the schematic the same switches turned off at every hold. The drawing routes every net of a bootstrap to its own track across the whole cell, which puts 40 fF of wiring on H and 39 fF on G, against estimates of 2 fF and 6 fF. The kick on H then reaches only about 55% of VDD, and XMGD has more charge to move off G before XMNHG has drained H. A kick capacitor of 8 um a side, in place of 5.5 um, did not help (oxide margin -608 mV at ss_cold). The macro's rows therefore simulate the switches from their schematic, and signoff/sampler.toml simulates them extracted. The drawing should route H and G locally inside each bootstrap.
