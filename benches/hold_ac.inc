@@ -14,6 +14,8 @@
 * in their hold state with floating boost nodes, and at ff_cold the transient
 * stopped at t = 0 on its VBCM node, which voided the whole run.
 .param hon=0
+* Unpowered, some of its nodes float; 1 Tohm to ground from every node defines them.
+.option rshunt=1e12
 
 * transient reference: the macro itself, zero input, for the hold-phase levels;
 * dclaw stays 0 through the transient so the DC paths below hold fixed levels
@@ -56,7 +58,7 @@ ETPDC tpdc 0 vol='hon*tp_dc + dclaw*(v(bp) - v(bn) - out_dm)/2'
 ETNDC tndc 0 vol='hon*tn_dc - dclaw*(v(bp) - v(bn) - out_dm)/2'
 * CMC follows the switched-capacitor law at DC: its charge fixes CMC - VBCM
 * against the output common mode less VCM, with the offset the transient shows
-ECMCDC cmcdc 0 vol='v(vbcm) + dclaw*((v(yp) + v(yn))/2 - v(vcmh)) + cmc_shift'
+ECMCDC cmcdc 0 vol='hon*v(vbcm) + dclaw*((v(yp) + v(yn))/2 - v(vcmh)) + cmc_shift'
 
 * trim reference loop on its own: VCM to RT is its closed-loop response
 XR_TRIM 0 0 0 0 vddh vcmr vbt trpr trpr vddh 0 hawtrak_trimdac

@@ -15,6 +15,7 @@ $(DESIGN_TABLES) &: design/tables.py
 sizes: $(DESIGN_TABLES)
 	python3 design/size.py --tables $(DESIGN_OUT) --out $(DESIGN_OUT)/sizes.json
 
-# Crossings of the specification's ranges, outside CI; rewrites doc/crossings.md
+# Crossings of the specification's ranges, outside CI; rewrites doc/crossings.md.
+# Three crossings at a time, because each stress post holds about 3 GB.
 crossings:
-	python3 design/crossings.py --out build/crossings --jobs 6
+	python3 design/crossings.py --out build/crossings --jobs 3

@@ -115,3 +115,6 @@ Four stress runs of the macro at once ended with their post scripts killed (exit
 
 ## Drawn switches block: flip bootstraps stay on at start-up
 With the switches block simulated from its extracted layout, both flip bootstraps stayed on through their hold from the first clock period to at least 800 ns at ss_cold, while the outputs sat near ground during start-up. H was held near the output by XMNHG, G stayed 1.4 V above it, and at each following track start H was kicked 0.5 V below ground (oxide margin -511 mV, forward bias 546 mV at ss_cold, stress bench). On the schematic the same switches turned off at every hold. The drawing routes every net of a bootstrap to its own track across the whole cell, which puts 40 fF of wiring on H and 39 fF on G, against estimates of 2 fF and 6 fF. The kick on H then reaches only about 55% of VDD, and XMGD has more charge to move off G before XMNHG has drained H. A kick capacitor of 8 um a side, in place of 5.5 um, did not help (oxide margin -608 mV at ss_cold). The macro's rows therefore simulate the switches from their schematic, and signoff/sampler.toml simulates them extracted. The drawing should route H and G locally inside each bootstrap.
+
+## Start-up: CMC below ground
+After the input switch latch was mended, the worst oxide and forward-bias figures at ss_cold come from start-up. The OTA's stage 1 stays off until VTP comes up, about 650 ns after the ramp, because XMP3's 29 uA must recharge the top plates at every track. With stage 1 off, the outputs and VBCM fall to ground, and the CMFB's refresh capacitors, charged to VBCM, push CMC up to 0.4 V below ground as they correct the low outputs. The CMFB's refresh switches then see 2.10 V from gate to drain and their junctions 461 mV of forward bias (stress bench, ss_cold). A first attempt raised the VTP branch current with a wider XMP3 and XMN3 and a shorter XRT, which keeps VTP's level. Twice the current gave -329 mV and 408 mV, and four times gave -272 mV and 386 mV (the stress deck of `signoff sim ... stress --corner ss_cold`, rerun on the changed bias cell). Four times costs about 157 uW at 1.8 V, which leaves 0.12 mW of the power row, and neither meets a row, so the bias is unchanged. The start-up transient itself has to be shortened, or the CMFB held at its operating point until stage 1 runs.
