@@ -6,30 +6,15 @@ import sys
 
 import gdstk
 
-from sampler import WELLS, Pen, bootstrap, drop, grow, mim, ring, well_row
+from sampler import BOOTSTRAP, WELLS, Pen, bootstrap, drop, grow, mim, ring, well_row
 
-# Flip bootstrap as in spice/hawtrak_bootstrap.spice (wmain=8, wbranch=2, cside=9.0, kside=5.5, bside=8.0),
-# then a top-plate switch and one finger of XMWV in the p-well TW of the same deep n-well
-# name, type, w, l, fingers, d, g, s, b, well
-HALF = [
-    ("XMS", "nfet", 8.0, 0.15, 4, "OUT", "G", "IN", "CB", "CB"),
-    ("XMNI", "nfet", 2.0, 0.15, 1, "CB", "G", "IN", "CB", "CB"),
-    ("XMNHG", "nfet", 0.42, 0.5, 1, "H", "G", "IN", "CB", "CB"),
-    ("XMGD", "nfet", 1.0, 0.15, 1, "G", "H", "CB", "CB", "CB"),
-    ("XMT", "nfet_lvt", 60.0, 0.15, 12, "TOP", "E", "VTP", "TW", "TW"),
-    ("XMWV", "nfet_lvt", 1.0, 0.15, 1, "TW", "E", "VTP", "TW", "TW"),
-    ("XMPT", "pfet_lvt", 3.0, 0.35, 1, "CT", "G", "VDD", "CT", "CT"),
-    ("XMPS", "pfet", 2.0, 0.15, 1, "G", "H", "CT", "CT", "CT"),
-    ("XMPH", "pfet", 1.26, 0.15, 1, "H", "G", "CT", "CT", "CT"),
-    ("XMKP", "pfet", 1.68, 0.15, 1, "CKL", "CKB", "VDD", "VDD", "VDD"),
-    ("XMDP", "pfet", 0.42, 0.5, 1, "CKD", "CKL", "VDD", "VDD", "VDD"),
-    ("XMNB", "nfet", 0.84, 0.15, 1, "CB", "CKB", "VSS", "VSS", "sub"),
-    ("XMNBD", "nfet", 4.0, 0.15, 2, "CB", "CKD", "VSS", "VSS", "sub"),
-    ("XMKN", "nfet", 0.84, 0.15, 1, "CKL", "CKB", "VSS", "VSS", "sub"),
-    ("XMDN", "nfet", 0.42, 0.5, 1, "CKD", "CKL", "VSS", "VSS", "sub"),
-    ("XMNHC", "nfet", 1.0, 0.15, 1, "H", "VDD", "HC", "VSS", "sub"),
-    ("XMNH", "nfet", 1.0, 0.15, 1, "HC", "CKL", "CB", "VSS", "sub"),
-]
+# Flip bootstrap: the sampler's bootstrap with the flip's widths (wmain=8, wbranch=2), then a
+# top-plate switch and one finger of XMWV in the p-well TW of the same deep n-well
+FLIP_WIDTHS = {"XMS": 8.0, "XMNI": 2.0, "XMPS": 2.0}
+FLIP = [(name, kind, FLIP_WIDTHS.get(name, w), *rest) for name, kind, w, *rest in BOOTSTRAP]
+TOP_PLATE = [("XMT", "nfet_lvt", 60.0, 0.15, 12, "TOP", "E", "VTP", "TW", "TW"),
+             ("XMWV", "nfet_lvt", 1.0, 0.15, 1, "TW", "E", "VTP", "TW", "TW")]
+HALF = FLIP[:4] + TOP_PLATE + FLIP[4:]
 CAPACITORS = [("XCB", 9.0, "CT", "CB"), ("XCBL", 8.0, "CB", "VSS"), ("XCK", 5.5, "H", "KB"),
               ("XCL", 2.5, "CKL", "VSS"), ("XCD", 5.0, "CKD", "VSS")]
 HALF_WELLS = {**WELLS, "TW": ("dnw", "TW")}
