@@ -75,7 +75,7 @@ The project's own rows:
 | Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 461 mV | ss_cold | missed, 2026-12-23 (CMFB start-up; 375 mV at tt, 433 mV at ss_hot, 358 mV at ff_cold), listed in signoff/pending |
 | Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
 
-The crossings are in doc/crossings.md, written by `make crossings`.
+The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23. Every row that the corners meet is met at the crossings too, except the output common mode (22.0 mV) and the trim reference loop's margin (28 deg) at ss_low_rc, both listed in signoff/pending. The oxide and forward-bias rows miss there as they do at the corners.
 
 ## Commands
 
