@@ -12,7 +12,7 @@ BOOTSTRAP = [
     ("XMNI", "nfet", 3.0, 0.15, 1, "CB", "G", "IN", "CB", "CB"),
     ("XMNHG", "nfet", 0.42, 0.5, 1, "H", "G", "IN", "CB", "CB"),
     ("XMGD", "nfet", 1.0, 0.15, 1, "G", "H", "CB", "CB", "CB"),
-    ("XMPT", "pfet_lvt", 3.0, 0.35, 1, "CT", "G", "VDD", "CT", "CT"),
+    ("XMPT", "pfet", 1.5, 0.15, 1, "CT", "G", "VDD", "CT", "CT"),
     ("XMPS", "pfet", 3.0, 0.15, 1, "G", "H", "CT", "CT", "CT"),
     ("XMPH", "pfet", 1.26, 0.15, 1, "H", "G", "CT", "CT", "CT"),
     ("XMKP", "pfet", 1.68, 0.15, 1, "CKL", "CKB", "VDD", "VDD", "VDD"),

@@ -15,8 +15,7 @@ XCBL CB VSS sky130_fd_pr__cap_mim_m3_1 w={bside} l={bside}
 * XMNB is weak so that CB falls over about a nanosecond at the start of hold and H,
 * tied to CT by XMPH, can follow it down. XMNBD holds CB firmly through the start of
 * track, when the kick on H would otherwise pull CB and G below ground.
-* XMPT is lvt so that CT, its own n-well, follows VDD more closely in the supply ramp
-XMPT CT G VDD CT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPT CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNBD CB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
