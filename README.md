@@ -42,25 +42,25 @@ In track (P1) each input is sampled onto a 2 pF MIM capacitor through a constant
 
 ## Results
 
-Unless a row says otherwise, each figure below comes from the benches of a fresh-clone run of `bash .ci/run` on 2026-12-22 (the commit that started the hold-phase switches in their off state), which simulated the extracted sampler with every other block as schematic. The run was read bench by bench before it ended. Since then the bootstrap has changed (XMNHG returns to IN, and the precharge pfet is lvt), the stability deck powers its hold-phase circuit only after the transient, and the switches block is drawn. Rows marked 2026-12-23 come from `signoff sim signoff/hawtrak.toml BENCH --corner C` (or signoff/sampler.toml) on those changes, one bench at one corner. Worst is the worst of the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V).
+Unless a row says otherwise, each figure below comes from the benches of a fresh-clone run of `bash .ci/run` on 2026-12-22 (the commit that started the hold-phase switches in their off state), which simulated the extracted sampler with every other block as schematic. The run was read bench by bench before it ended. Since then the bootstrap has changed (XMNHG returns to IN), the stability deck powers its hold-phase circuit only after the transient, and the switches block is drawn. Rows marked 2026-12-23 come from `signoff sim signoff/hawtrak.toml BENCH --corner C` (or signoff/sampler.toml) on those changes, one bench at one corner. Worst is the worst of the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V).
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.032 mV | tt | met |
 | Held error, full-scale staircase (function) | at most 1 mV | 0.090 mV | ss_hot | met |
 | SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 74.1 dB | ss_hot | met on the extracted sampler |
-| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 89.9 dB | ss_cold | met on both extracted blocks, 2026-12-23 (96.0 dB at tt, 90.3 dB at ss_hot, 101.4 dB at ff_cold; the ss_cold and ff_cold runs came before the precharge pfet was made lvt) |
+| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 89.9 dB | ss_cold | met on both extracted blocks, 2026-12-23 (96.2 dB at tt, 90.5 dB at ss_hot, 101.4 dB at ff_cold) |
 | Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.019 % | ss_hot | met |
 | Settling error at 40 MS/s (stretch) | at most 0.1 % | 2.5 % | ss_hot | missed, stretch (`signoff sim`, ss_hot and ss_cold) |
-| Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.45 mV | tt, sample 7 | met on the schematic (`signoff sim ... trim` at tt and ss_hot, 10 samples each, before the sampler was extracted; ff_cold gave 0.13 to 0.48 mV) |
-| Trim range (trim_range) | at least 15 mV | 16.27 mV | ss_hot, sample 1 | met on the schematic, same runs |
+| Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.58 mV | ss_hot, sample 3 | met at ss_hot, 2026-12-23 (`signoff sim ... trim --corner ss_hot`, 10 samples, extracted sampler); tt and ff_cold were not run again after the bootstrap change |
+| Trim range (trim_range) | at least 15 mV | 15.27 mV | ss_hot, sample 7 | met, same run |
 | Differential phase margin (phase_margin) | at least 55 deg | 83.0 deg | ff_cold | met, 2026-12-23 (84.9 to 89.1 deg at the other corners), before the bootstrap change |
 | Common-mode phase margin (cm_phase_margin) | at least 55 deg | 108 deg | ss_cold | met, 2026-12-23 (111.8 deg at ff_cold), before the bootstrap change |
 | Bias start-up from the zero-current state (startup) | at most 5 us | 0.79 us | ss_cold | met |
 | SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.22 dB | ff_cold | met |
 | Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 4.22 mW | tt | met |
-| Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -404 mV | ss_cold | missed, 2026-12-23 (CMFB start-up; -269 mV at tt, -394 mV at ss_hot, -274 mV at ff_cold), listed in signoff/pending |
-| Reverse junction margin (junction_stress) | at least 0 mV | 580 mV | ss_hot | met, 2026-12-23 |
+| Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -404 mV | ss_cold | missed, 2026-12-23 (CMFB start-up; -269 mV at tt, -396 mV at ss_hot, -279 mV at ff_cold), listed in signoff/pending |
+| Reverse junction margin (junction_stress) | at least 0 mV | 574 mV | ss_hot | met, 2026-12-23 |
 | Model against transistors (model_agreement) | at most 0.5 mV | not built | | listed in signoff/pending |
 | Logic bench, reset, slack, routing | | not built | | listed in signoff/pending |
 
@@ -72,7 +72,7 @@ The project's own rows:
 | Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | met, 2026-12-23 (102.6 deg at ff_cold), before the bootstrap change |
 | Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.90 us | ss_cold | met |
 | Output common mode within 5 mV after the ramp (powerup_common_mode) | at most 5 us | 2.15 us | ss_cold | met |
-| Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 461 mV | ss_cold | missed, 2026-12-23 (CMFB start-up; 375 mV at tt, 433 mV at ss_hot, 358 mV at ff_cold), listed in signoff/pending |
+| Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 650 mV | ss_cold | missed, 2026-12-23 (supply ramp; 538 mV at tt, 473 mV at ss_hot, 530 mV at ff_cold; 461 mV at most outside the ramp, from the CMFB in start-up), listed in signoff/pending |
 | Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
 
 The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23. Every row that the corners meet is met at the crossings too, except the output common mode (22.0 mV) and the trim reference loop's margin (28 deg) at ss_low_rc, both listed in signoff/pending. The oxide and forward-bias rows miss there as they do at the corners.

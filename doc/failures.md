@@ -108,7 +108,7 @@ The stress bench at ff_cold showed H of the negative input switch 0.48 V below g
 A trial with XMNHG returned to CB through a pfet gated by CKB also removed the latch. It made H lag CB by up to 0.43 V in track at ss_cold, because that pfet is weak with its source near 0.9 V and its body at VDD.
 
 ## Precharge pfet made lvt for the supply ramp
-During the supply ramp each boost capacitor's top plate CT, which is also the n-well of the precharge pfet XMPT and of XMPS and XMPH, lags VDD until XMPT turns on, and the source junction of XMPT is forward-biased meanwhile. This is the third attempt on that window, after the bench clocks that hold every phase low during the ramp and the switched top-plate p-well. XMPT is now a pfet_01v8_lvt of 3/0.35 um (the lvt pfet has no model below 0.35 um), which turns on at a lower supply. In the stress deck of the previous fresh-clone run, rerun on the changed cells, the ramp window went from 639 mV to 383 mV at ss_cold and from 521 mV to 372 mV at ff_cold, and the largest forward bias in the ramp moved to the flip switch's drain junction (418 mV, ss_cold). The window still misses the 300 mV row. A MOSFET cannot hold a floating well within 300 mV of a supply that is still below its threshold, so meeting it would take a capacitor from CT to VDD, which costs boost in track.
+During the supply ramp each boost capacitor's top plate CT, which is also the n-well of the precharge pfet XMPT and of XMPS and XMPH, lags VDD until XMPT turns on, and the source junction of XMPT is forward-biased meanwhile. This was the third attempt on that window, after the bench clocks that hold every phase low during the ramp and the switched top-plate p-well. XMPT was made a pfet_01v8_lvt of 3/0.35 um (the lvt pfet has no model below 0.35 um), which turns on at a lower supply. In the stress deck of the previous fresh-clone run, rerun on the changed cells, the ramp window went from 639 mV to 383 mV at ss_cold and from 521 mV to 372 mV at ff_cold. The next fresh-clone run then missed two rows that had been met. The sampling row gave 20.5 dB at ff_cold, with its worst spur in bin 1 because the held samples drifted over the record, and one trim sample at ss_hot held 2.0 mV, because its offset at a fixed code moved by 1.3 mV between trials. With XMPT back to a 1.5/0.15 um pfet_01v8, the same runs gave 101.4 dB and at most 0.58 mV, so the lvt device was reverted, and the ramp window is back at 650 mV (ss_cold). A MOSFET cannot hold a floating well within 300 mV of a supply that is still below its threshold, so meeting this window would take a capacitor from CT to VDD, which costs boost in track.
 
 ## Stress post script ran out of memory
 Four stress runs of the macro at once ended with their post scripts killed (exit -9). The script split the 1.6 GB ASCII raw file into a list of Python strings, which took several gigabytes for each run. It now reads the header line by line and parses the values with numpy in one pass, which peaks at 3.3 GB and takes 25 s a run.
