@@ -68,14 +68,14 @@ The project's own rows:
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output common mode from VCM (output_common_mode) | at most 20 mV | 16.2 mV | ss_cold | met; 21.9 mV at the ss_low_rc crossing, listed |
+| Output common mode from VCM (output_common_mode) | at most 20 mV | 16.2 mV | ss_cold | met; 22.2 mV at the ss_low_rc crossing, listed |
 | Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | met, 2026-12-23 (102.6 deg at ff_cold), before the bootstrap change |
 | Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.90 us | ss_cold | met |
 | Output common mode within 5 mV after the ramp (powerup_common_mode) | at most 5 us | 2.15 us | ss_cold | met |
 | Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 650 mV | ss_cold | missed, 2026-12-23 (supply ramp; 538 mV at tt, 473 mV at ss_hot, 530 mV at ff_cold; 461 mV at most outside the ramp, from the CMFB in start-up), listed in signoff/pending |
 | Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
 
-The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23. Every row that the corners meet is met at the crossings too, except the output common mode (22.0 mV) and the trim reference loop's margin (28 deg) at ss_low_rc, both listed in signoff/pending. The oxide and forward-bias rows miss there as they do at the corners.
+The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23. Every row that the corners meet is met at the crossings too, except the output common mode (22.2 mV) and the trim reference loop's margin (35 deg) at ss_low_rc, both listed in signoff/pending. The oxide and forward-bias rows miss there as they do at the corners.
 
 ## Commands
 

@@ -14,22 +14,22 @@ The command exited with code 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.022995 | mV | ss_cold | 0.022995 | 0.022995 | met on the schematic |
-| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.022995 | mV | ss_cold | 0.022995 | 0.022995 | met on the schematic |
-| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 89.757 | deg | ss_cold | 89.757 | 89.757 | met on the schematic |
-| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 108.94 | deg | ss_cold | 108.94 | 108.94 | met on the schematic |
-| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.75 | us | ss_cold | 0.75 | 0.75 | met on the schematic |
-| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -403.53 | mV | ss_cold | -403.53 | -403.53 | missed on the schematic |
-| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 585.1 | mV | ss_cold | 585.1 | 585.1 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.024698 | mV | ss_cold | 0.024698 | 0.024698 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.024698 | mV | ss_cold | 0.024698 | 0.024698 | met on the schematic |
+| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 89.117 | deg | ss_cold | 89.117 | 89.117 | met on the schematic |
+| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 107.38 | deg | ss_cold | 107.38 | 107.38 | met on the schematic |
+| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.69 | us | ss_cold | 0.69 | 0.69 | met on the schematic |
+| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -403.97 | mV | ss_cold | -403.97 | -403.97 | missed on the schematic |
+| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 592.26 | mV | ss_cold | 592.26 | 592.26 | met on the schematic |
 | Held levels whose sign differs from the input's, over the staircase | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.0825 | mV | ss_cold | 1.0825 | 1.0825 | met on the schematic |
+| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.8482 | mV | ss_cold | 1.8482 | 1.8482 | met on the schematic |
 | Sign of the differential loop gain at 1 kHz, +1 for negative feedback | at least 0 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
-| OTA tail Vds less Vdsat in hold | at least 50 | 78.157 | mV | ss_cold | 78.157 | 78.157 | met on the schematic |
+| OTA tail Vds less Vdsat in hold | at least 50 | 123.88 | mV | ss_cold | 123.88 | 123.88 | met on the schematic |
 | Phase margin of the trim DAC's VCM/R reference loop, from its closed-loop peaking | at least 55 | 65.53 | deg | ss_cold | 65.53 | 65.53 | met on the schematic |
 | Output common mode within 5 mV of its final value, from uncharged CMFB capacitors and from either rail | at most 5 | 1.899 | us | ss_cold | 1.899 | 1.899 | met on the schematic |
-| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 461.49 | mV | ss_cold | 461.49 | 461.49 | missed on the schematic |
-| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 16.392 | mV | ss_cold | 16.392 | 16.392 | met on the schematic |
-| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 97.527 | deg | ss_cold | 97.527 | 97.527 | met on the schematic |
+| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 649.66 | mV | ss_cold | 649.66 | 649.66 | missed on the schematic |
+| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 16.637 | mV | ss_cold | 16.637 | 16.637 | met on the schematic |
+| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 101.99 | deg | ss_cold | 101.99 | 101.99 | met on the schematic |
 
 ## ff_hot_low
 
@@ -41,22 +41,22 @@ The command exited with code 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.28951 | mV | ff_hot_low | 0.28951 | 0.28951 | met on the schematic |
-| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.28951 | mV | ff_hot_low | 0.28951 | 0.28951 | met on the schematic |
-| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 79.051 | deg | ff_hot_low | 79.051 | 79.051 | met on the schematic |
-| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 116.4 | deg | ff_hot_low | 116.4 | 116.4 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.19035 | mV | ff_hot_low | 0.19035 | 0.19035 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.19035 | mV | ff_hot_low | 0.19035 | 0.19035 | met on the schematic |
+| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 79.306 | deg | ff_hot_low | 79.306 | 79.306 | met on the schematic |
+| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 116.42 | deg | ff_hot_low | 116.42 | 116.42 | met on the schematic |
 | Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.49 | us | ff_hot_low | 0.49 | 0.49 | met on the schematic |
-| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -238.03 | mV | ff_hot_low | -238.03 | -238.03 | missed on the schematic |
-| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 792.15 | mV | ff_hot_low | 792.15 | 792.15 | met on the schematic |
+| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -238.99 | mV | ff_hot_low | -238.99 | -238.99 | missed on the schematic |
+| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 768.59 | mV | ff_hot_low | 768.59 | 768.59 | met on the schematic |
 | Held levels whose sign differs from the input's, over the staircase | at most 0 | 0 |  | ff_hot_low | 0 | 0 | met on the schematic |
-| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.0514 | mV | ff_hot_low | 1.0514 | 1.0514 | met on the schematic |
+| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 0.92686 | mV | ff_hot_low | 0.92686 | 0.92686 | met on the schematic |
 | Sign of the differential loop gain at 1 kHz, +1 for negative feedback | at least 0 | 1 |  | ff_hot_low | 1 | 1 | met on the schematic |
-| OTA tail Vds less Vdsat in hold | at least 50 | 120.81 | mV | ff_hot_low | 120.81 | 120.81 | met on the schematic |
+| OTA tail Vds less Vdsat in hold | at least 50 | 120.43 | mV | ff_hot_low | 120.43 | 120.43 | met on the schematic |
 | Phase margin of the trim DAC's VCM/R reference loop, from its closed-loop peaking | at least 55 | 65.53 | deg | ff_hot_low | 65.53 | 65.53 | met on the schematic |
 | Output common mode within 5 mV of its final value, from uncharged CMFB capacitors and from either rail | at most 5 | 1.249 | us | ff_hot_low | 1.249 | 1.249 | met on the schematic |
-| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 338 | mV | ff_hot_low | 338 | 338 | missed on the schematic |
-| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 12.309 | mV | ff_hot_low | 12.309 | 12.309 | met on the schematic |
-| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 96.65 | deg | ff_hot_low | 96.65 | 96.65 | met on the schematic |
+| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 353.17 | mV | ff_hot_low | 353.17 | 353.17 | missed on the schematic |
+| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 12.405 | mV | ff_hot_low | 12.405 | 12.405 | met on the schematic |
+| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 96.623 | deg | ff_hot_low | 96.623 | 96.623 | met on the schematic |
 
 ## ff_hot_high
 
@@ -68,22 +68,22 @@ The command exited with code 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.34508 | mV | ff_hot_high | 0.34508 | 0.34508 | met on the schematic |
-| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.34508 | mV | ff_hot_high | 0.34508 | 0.34508 | met on the schematic |
-| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 80.908 | deg | ff_hot_high | 80.908 | 80.908 | met on the schematic |
-| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 114.4 | deg | ff_hot_high | 114.4 | 114.4 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.23468 | mV | ff_hot_high | 0.23468 | 0.23468 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.23468 | mV | ff_hot_high | 0.23468 | 0.23468 | met on the schematic |
+| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 81.068 | deg | ff_hot_high | 81.068 | 81.068 | met on the schematic |
+| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 114.41 | deg | ff_hot_high | 114.41 | 114.41 | met on the schematic |
 | Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.35 | us | ff_hot_high | 0.35 | 0.35 | met on the schematic |
-| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -266.16 | mV | ff_hot_high | -266.16 | -266.16 | missed on the schematic |
-| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 974.13 | mV | ff_hot_high | 974.13 | 974.13 | met on the schematic |
+| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -268.31 | mV | ff_hot_high | -268.31 | -268.31 | missed on the schematic |
+| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 917.92 | mV | ff_hot_high | 917.92 | 917.92 | met on the schematic |
 | Held levels whose sign differs from the input's, over the staircase | at most 0 | 0 |  | ff_hot_high | 0 | 0 | met on the schematic |
-| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.2997 | mV | ff_hot_high | 1.2997 | 1.2997 | met on the schematic |
+| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.1754 | mV | ff_hot_high | 1.1754 | 1.1754 | met on the schematic |
 | Sign of the differential loop gain at 1 kHz, +1 for negative feedback | at least 0 | 1 |  | ff_hot_high | 1 | 1 | met on the schematic |
-| OTA tail Vds less Vdsat in hold | at least 50 | 159.72 | mV | ff_hot_high | 159.72 | 159.72 | met on the schematic |
+| OTA tail Vds less Vdsat in hold | at least 50 | 159.51 | mV | ff_hot_high | 159.51 | 159.51 | met on the schematic |
 | Phase margin of the trim DAC's VCM/R reference loop, from its closed-loop peaking | at least 55 | 65.53 | deg | ff_hot_high | 65.53 | 65.53 | met on the schematic |
 | Output common mode within 5 mV of its final value, from uncharged CMFB capacitors and from either rail | at most 5 | 1.149 | us | ff_hot_high | 1.149 | 1.149 | met on the schematic |
-| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 336.45 | mV | ff_hot_high | 336.45 | 336.45 | missed on the schematic |
-| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 14.18 | mV | ff_hot_high | 14.18 | 14.18 | met on the schematic |
-| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 100.34 | deg | ff_hot_high | 100.34 | 100.34 | met on the schematic |
+| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 373.91 | mV | ff_hot_high | 373.91 | 373.91 | missed on the schematic |
+| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 14.122 | mV | ff_hot_high | 14.122 | 14.122 | met on the schematic |
+| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 100.33 | deg | ff_hot_high | 100.33 | 100.33 | met on the schematic |
 
 ## tt_hot
 
@@ -95,22 +95,22 @@ The command exited with code 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.097411 | mV | tt_hot | 0.097411 | 0.097411 | met on the schematic |
-| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.097411 | mV | tt_hot | 0.097411 | 0.097411 | met on the schematic |
-| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 84.607 | deg | tt_hot | 84.607 | 84.607 | met on the schematic |
-| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 112.04 | deg | tt_hot | 112.04 | 112.04 | met on the schematic |
-| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.51 | us | tt_hot | 0.51 | 0.51 | met on the schematic |
-| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -266.77 | mV | tt_hot | -266.77 | -266.77 | missed on the schematic |
-| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 733.27 | mV | tt_hot | 733.27 | 733.27 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.078257 | mV | tt_hot | 0.078257 | 0.078257 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.078257 | mV | tt_hot | 0.078257 | 0.078257 | met on the schematic |
+| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 84.657 | deg | tt_hot | 84.657 | 84.657 | met on the schematic |
+| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 112.05 | deg | tt_hot | 112.05 | 112.05 | met on the schematic |
+| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.49 | us | tt_hot | 0.49 | 0.49 | met on the schematic |
+| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -266.56 | mV | tt_hot | -266.56 | -266.56 | missed on the schematic |
+| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 711.87 | mV | tt_hot | 711.87 | 711.87 | met on the schematic |
 | Held levels whose sign differs from the input's, over the staircase | at most 0 | 0 |  | tt_hot | 0 | 0 | met on the schematic |
-| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.3927 | mV | tt_hot | 1.3927 | 1.3927 | met on the schematic |
+| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.4417 | mV | tt_hot | 1.4417 | 1.4417 | met on the schematic |
 | Sign of the differential loop gain at 1 kHz, +1 for negative feedback | at least 0 | 1 |  | tt_hot | 1 | 1 | met on the schematic |
-| OTA tail Vds less Vdsat in hold | at least 50 | 123.55 | mV | tt_hot | 123.55 | 123.55 | met on the schematic |
+| OTA tail Vds less Vdsat in hold | at least 50 | 123.2 | mV | tt_hot | 123.2 | 123.2 | met on the schematic |
 | Phase margin of the trim DAC's VCM/R reference loop, from its closed-loop peaking | at least 55 | 65.53 | deg | tt_hot | 65.53 | 65.53 | met on the schematic |
 | Output common mode within 5 mV of its final value, from uncharged CMFB capacitors and from either rail | at most 5 | 1.449 | us | tt_hot | 1.449 | 1.449 | met on the schematic |
-| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 384.05 | mV | tt_hot | 384.05 | 384.05 | missed on the schematic |
-| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 2.3656 | mV | tt_hot | 2.3656 | 2.3656 | met on the schematic |
-| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 98.307 | deg | tt_hot | 98.307 | 98.307 | met on the schematic |
+| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 415.96 | mV | tt_hot | 415.96 | 415.96 | missed on the schematic |
+| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 2.5845 | mV | tt_hot | 2.5845 | 2.5845 | met on the schematic |
+| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 98.284 | deg | tt_hot | 98.284 | 98.284 | met on the schematic |
 
 ## ss_low_rc
 
@@ -122,22 +122,22 @@ The command exited with code 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.10408 | mV | ss_low_rc | 0.10408 | 0.10408 | met on the schematic |
-| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.10408 | mV | ss_low_rc | 0.10408 | 0.10408 | met on the schematic |
-| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 80.763 | deg | ss_low_rc | 80.763 | 80.763 | met on the schematic |
-| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 112.08 | deg | ss_low_rc | 112.08 | 112.08 | met on the schematic |
-| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.64 | us | ss_low_rc | 0.64 | 0.64 | met on the schematic |
-| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -333.18 | mV | ss_low_rc | -333.18 | -333.18 | missed on the schematic |
-| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 772.77 | mV | ss_low_rc | 772.77 | 772.77 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.11266 | mV | ss_low_rc | 0.11266 | 0.11266 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.11266 | mV | ss_low_rc | 0.11266 | 0.11266 | met on the schematic |
+| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 80.4 | deg | ss_low_rc | 80.4 | 80.4 | met on the schematic |
+| Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 110.65 | deg | ss_low_rc | 110.65 | 110.65 | met on the schematic |
+| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.6 | us | ss_low_rc | 0.6 | 0.6 | met on the schematic |
+| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -333.63 | mV | ss_low_rc | -333.63 | -333.63 | missed on the schematic |
+| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 778 | mV | ss_low_rc | 778 | 778 | met on the schematic |
 | Held levels whose sign differs from the input's, over the staircase | at most 0 | 0 |  | ss_low_rc | 0 | 0 | met on the schematic |
-| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 0.39296 | mV | ss_low_rc | 0.39296 | 0.39296 | met on the schematic |
+| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 0.44806 | mV | ss_low_rc | 0.44806 | 0.44806 | met on the schematic |
 | Sign of the differential loop gain at 1 kHz, +1 for negative feedback | at least 0 | 1 |  | ss_low_rc | 1 | 1 | met on the schematic |
-| OTA tail Vds less Vdsat in hold | at least 50 | 92.861 | mV | ss_low_rc | 92.861 | 92.861 | met on the schematic |
-| Phase margin of the trim DAC's VCM/R reference loop, from its closed-loop peaking | at least 55 | 27.952 | deg | ss_low_rc | 27.952 | 27.952 | missed on the schematic |
+| OTA tail Vds less Vdsat in hold | at least 50 | 118.77 | mV | ss_low_rc | 118.77 | 118.77 | met on the schematic |
+| Phase margin of the trim DAC's VCM/R reference loop, from its closed-loop peaking | at least 55 | 35.433 | deg | ss_low_rc | 35.433 | 35.433 | missed on the schematic |
 | Output common mode within 5 mV of its final value, from uncharged CMFB capacitors and from either rail | at most 5 | 1.699 | us | ss_low_rc | 1.699 | 1.699 | met on the schematic |
-| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 449.3 | mV | ss_low_rc | 449.3 | 449.3 | missed on the schematic |
-| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 21.993 | mV | ss_low_rc | 21.993 | 21.993 | missed on the schematic |
-| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 96.416 | deg | ss_low_rc | 96.416 | 96.416 | met on the schematic |
+| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 640.56 | mV | ss_low_rc | 640.56 | 640.56 | missed on the schematic |
+| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 22.197 | mV | ss_low_rc | 22.197 | 22.197 | missed on the schematic |
+| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 99.178 | deg | ss_low_rc | 99.178 | 99.178 | met on the schematic |
 
 ## ff_high_rc
 
@@ -149,19 +149,19 @@ The command exited with code 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.051267 | mV | ff_high_rc | 0.051267 | 0.051267 | met on the schematic |
-| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.051267 | mV | ff_high_rc | 0.051267 | 0.051267 | met on the schematic |
-| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 88.604 | deg | ff_high_rc | 88.604 | 88.604 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal, typical corner | at most 1 | 0.047889 | mV | ff_high_rc | 0.047889 | 0.047889 | met on the schematic |
+| Held-value error over a full-scale staircase after offset removal | at most 1 | 0.047889 | mV | ff_high_rc | 0.047889 | 0.047889 | met on the schematic |
+| Differential loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 88.61 | deg | ff_high_rc | 88.61 | 88.61 | met on the schematic |
 | Common-mode loop phase margin in the hold-phase configuration with 1 pF per side | at least 55 | 108.52 | deg | ff_high_rc | 108.52 | 108.52 | met on the schematic |
-| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.5 | us | ff_high_rc | 0.5 | 0.5 | met on the schematic |
-| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -287.28 | mV | ff_high_rc | -287.28 | -287.28 | missed on the schematic |
-| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 825.5 | mV | ff_high_rc | 825.5 | 825.5 | met on the schematic |
+| Time from the supply reaching its final value until the bias is within 2% of its final value, starting from the zero-current state | at most 5 | 0.51 | us | ff_high_rc | 0.51 | 0.51 | met on the schematic |
+| Supply less the largest gate-source, gate-drain, gate-body or drain-source voltage of any device, full-scale input | at least 0 | -290.45 | mV | ff_high_rc | -290.45 | -290.45 | missed on the schematic |
+| Twice the supply less the largest reverse junction voltage of any device or well, full-scale input | at least 0 | 820.38 | mV | ff_high_rc | 820.38 | 820.38 | met on the schematic |
 | Held levels whose sign differs from the input's, over the staircase | at most 0 | 0 |  | ff_high_rc | 0 | 0 | met on the schematic |
-| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.6464 | mV | ff_high_rc | 1.6464 | 1.6464 | met on the schematic |
+| Outputs and top plates of the hold-phase AC circuit against their transient levels | at most 20 | 1.7177 | mV | ff_high_rc | 1.7177 | 1.7177 | met on the schematic |
 | Sign of the differential loop gain at 1 kHz, +1 for negative feedback | at least 0 | 1 |  | ff_high_rc | 1 | 1 | met on the schematic |
-| OTA tail Vds less Vdsat in hold | at least 50 | 113.32 | mV | ff_high_rc | 113.32 | 113.32 | met on the schematic |
+| OTA tail Vds less Vdsat in hold | at least 50 | 113.11 | mV | ff_high_rc | 113.11 | 113.11 | met on the schematic |
 | Phase margin of the trim DAC's VCM/R reference loop, from its closed-loop peaking | at least 55 | 65.53 | deg | ff_high_rc | 65.53 | 65.53 | met on the schematic |
 | Output common mode within 5 mV of its final value, from uncharged CMFB capacitors and from either rail | at most 5 | 1.649 | us | ff_high_rc | 1.649 | 1.649 | met on the schematic |
-| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 353.95 | mV | ff_high_rc | 353.95 | 353.95 | missed on the schematic |
-| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 17.528 | mV | ff_high_rc | 17.528 | 17.528 | met on the schematic |
-| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 102.95 | deg | ff_high_rc | 102.95 | 102.95 | met on the schematic |
+| Largest forward bias of any junction over both phases and the supply ramp | at most 300 | 540.24 | mV | ff_high_rc | 540.24 | 540.24 | missed on the schematic |
+| Largest output common-mode offset from VCM over the held levels of the staircase | at most 20 | 17.351 | mV | ff_high_rc | 17.351 | 17.351 | met on the schematic |
+| Phase margin of the OTA's stage 1 common-mode loop through the tail sense halves, broken at their gate lines | at least 55 | 102.93 | deg | ff_high_rc | 102.93 | 102.93 | met on the schematic |
