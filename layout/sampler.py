@@ -304,6 +304,16 @@ def drop(pen, pin, track_y):
     pen.via(x, track_y, "met2", "met3")
 
 
+# Write one cell to its own GDS and report its size
+def write_gds(cell, out, tag):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{tag}: wrote {out}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/hawtrak_sampler.gds")
     used = ([n for d in BOOTSTRAP for n in d[5:9]] + [n for c in CAPACITORS for n in c[2:]]
@@ -413,12 +423,7 @@ def main():
         xs = spans[("IN", side)]
         pen.label("met3", (min(xs) + max(xs)) / 2, track["IN"], "IN" + side, 0.5, 0.5)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"sampler: wrote {out}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write_gds(top, out, "sampler")
 
 
 if __name__ == "__main__":

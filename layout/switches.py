@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from sampler import BOOTSTRAP, WELLS, Pen, bootstrap, drop, grow, mim, ring, well_row
+from sampler import BOOTSTRAP, WELLS, Pen, bootstrap, drop, grow, mim, ring, well_row, write_gds
 
 # Flip bootstrap: the sampler's bootstrap with the flip's widths (wmain=8, wbranch=2), then a
 # top-plate switch and one finger of XMWV in the p-well TW of the same deep n-well
@@ -159,12 +159,7 @@ def main():
         xs = spans[net]
         pen.label("met3", (min(xs) + max(xs)) / 2, track[net], net, 0.5, 0.5)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"switches: wrote {out}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write_gds(top, out, "switches")
 
 
 if __name__ == "__main__":
