@@ -42,7 +42,7 @@ In track (P1) each input is sampled onto a 2 pF MIM capacitor through a constant
 
 ## Results
 
-Unless a row says otherwise, each figure below comes from the benches of a fresh-clone run of `bash .ci/run` on 2026-12-22 (the commit that started the hold-phase switches in their off state), which simulated the extracted sampler with every other block as schematic. The run was read bench by bench before it ended. Since then the bootstrap has changed (XMNHG returns to IN), the stability deck powers its hold-phase circuit only after the transient, and the switches block is drawn. Rows marked 2026-12-23 come from `signoff sim signoff/hawtrak.toml BENCH --corner C` (or signoff/sampler.toml) on those changes, one bench at one corner. Worst is the worst of the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V).
+Unless a row says otherwise, each figure below comes from the benches of a fresh-clone run of `bash .ci/run` on 2026-12-22 (the commit that started the hold-phase switches in their off state), which simulated the extracted sampler with every other block as schematic. The run was read bench by bench before it ended. Since then the bootstrap has changed (XMNHG returns to IN), the stability deck powers its hold-phase circuit only after the transient, and the switches block is drawn. Rows marked 2026-12-23 come from `signoff sim signoff/hawtrak.toml BENCH --corner C` on those changes, one bench at one corner, with the sampler extracted and every other block as schematic; the sampling row comes from `signoff sim signoff/sampler.toml sampling`, with both the sampler and the switches block extracted. Worst is the worst of the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V).
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
