@@ -118,3 +118,6 @@ With the switches block simulated from its extracted layout, both flip bootstrap
 
 ## Start-up: CMC below ground
 After the input switch latch was mended, the worst oxide and forward-bias figures at ss_cold come from start-up. The OTA's stage 1 stays off until VTP comes up, about 650 ns after the ramp, because XMP3's 29 uA must recharge the top plates at every track. With stage 1 off, the outputs and VBCM fall to ground, and the CMFB's refresh capacitors, charged to VBCM, push CMC up to 0.4 V below ground as they correct the low outputs. The CMFB's refresh switches then see 2.10 V from gate to drain and their junctions 461 mV of forward bias (stress bench, ss_cold). A first attempt raised the VTP branch current with a wider XMP3 and XMN3 and a shorter XRT, which keeps VTP's level. Twice the current gave -329 mV and 408 mV, and four times gave -272 mV and 386 mV (the stress deck of `signoff sim ... stress --corner ss_cold`, rerun on the changed bias cell). Four times costs about 157 uW at 1.8 V, which leaves 0.12 mW of the power row, and neither meets a row, so the bias is unchanged. The start-up transient itself has to be shortened, or the CMFB held at its operating point until stage 1 runs.
+
+## Trim reference loop margin at a crossing
+At the ss_low_rc crossing (ss devices, low res and cap, 0 C, 1.7 V) the trim DAC's reference loop shows 4.3 dB of closed-loop peaking, about 35 deg of margin against the 55 deg row, while every corner of the locked limits shows no peaking (`make crossings`, stability bench). The loop's second stage, the reference units into RU, has a gain near VCM/(n UT) whatever the resistor corner, so the loop's unity gain is set by the amplifier's gm over the gate capacitance on GR. 1 pF more on GR raised the margin only from 28 to 32 deg in an earlier run, so it was not kept. The case is not mended and is listed in signoff/pending.
