@@ -6,8 +6,10 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include design/design.mk
 include layout/layout.mk
+include flow/flow.mk
+include model/model.mk
 
-.PHONY: all function test unit signoff clean
+.PHONY: all function test unit signoff plots clean
 
 all: sizes
 
@@ -34,6 +36,11 @@ signoff:
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
+
+# Datasheet curves from the spec folders of signoff runs, searched in order
+PLOT_RUNS ?= build/signoff/hawtrak/spec
+plots: build/layout/hawtrak_sampler.gds build/layout/hawtrak_switches.gds
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)
 
 clean:
 	rm -rf build

@@ -37,6 +37,9 @@ let tstop = t0 + 3*per
 tran 20p $&tstop
 let outd = v(outp) - v(outn)
 
+* keep the step response for the datasheet
+wrdata settling_wave.txt outd
+
 * offset from the last zero-input sample, then each step
 let ts = t0 - 1.0n
 meas tran offset find outd at=$&ts

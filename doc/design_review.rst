@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn. Each finding below gives the
      - A trim step sized at the OTA input is 1/β larger at the macro input, and quantization alone uses most of the 1 mV row.
      - high
      - The trim procedure measures every offset at the macro input (held output with the inputs shorted), and the unit current is set from that measured step.
-     - ``trim`` prints ``step_mv`` at the macro input. The check that the macro step over the OTA step is 1/β is not built yet (signoff/pending).
+     - ``trim`` prints ``step_mv`` at the macro input. ``model`` measures the step at the macro input and on the top plates from codes 0 and 31 and prints how far their ratio is from 1/β (``step_ratio_error_pct``, project row ``trim_step_ratio``, 5 %; a step referred without 1/β is about 20 % off).
    * - 4
      - Offset-binary codes have no zero, so a range taken about code 16 reaches only 15 steps on one side.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn. Each finding below gives the
      - kT/C counted as 2kT/Cs, without β and the cap corner.
      - medium
      - The noise bench measures Cs of the kit MIM at the run's corner and β from the hold-phase AC circuit, and uses 2kT/(β·Cs).
-     - ``noise`` prints ``ktc_uv``. A unit test of that sum against a hand value is not built (signoff/pending).
+     - ``noise`` prints ``ktc_uv``. Its post script (``benches/noise_post.py``) recomputes 2kT/(β·Cs) and the SNR from the deck's own β, Cs and temperature and fails the bench if they differ; ``tests/test_noise_post.py`` holds that sum to a hand value and catches a kT/C taken without β.
    * - 8
      - The SC CMFB starts with arbitrary charge, so early held samples carry a common-mode error.
      - medium

@@ -277,6 +277,48 @@ def test_measure_line_twice_fails():
         trim_procedure.parse_measure_line(recorded("meas_good.log") * 2, "held_t3")
 
 
+# load sequence
+
+def frame_pairs(code):
+    return [(frame.sdata, frame.load) for frame in trim_procedure.load_frames(code)]
+
+
+def test_load_frames_send_the_msb_first():
+    assert frame_pairs(1) == [(0, 0), (0, 0), (0, 0), (0, 0), (1, 0), (0, 1)]
+    assert frame_pairs(16) == [(1, 0), (0, 0), (0, 0), (0, 0), (0, 0), (0, 1)]
+    assert frame_pairs(22) == [(1, 0), (0, 0), (1, 0), (1, 0), (0, 0), (0, 1)]
+
+
+def test_load_sequence_text():
+    assert trim_procedure.load_sequence_text(17) == "SDATA 1 0 0 0 1, then LOAD"
+    assert trim_procedure.load_sequence_text(1) == "SDATA 0 0 0 0 1, then LOAD"
+
+
+@pytest.mark.parametrize("code", [-1, 32, 7.0, True, None])
+def test_load_frames_code_out_of_range_fails(code):
+    with pytest.raises(TrimError):
+        trim_procedure.load_frames(code)
+
+
+def test_load_vectors_written(tmp_path):
+    path = trim_procedure.write_load_vectors(tmp_path / "trim_load.vec", [1, 16])
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("//") and "trim_procedure.py" in lines[0]
+    assert lines[1:] == [
+        "1 0 0", "1 0 0", "1 0 0", "1 0 0", "1 1 0", "1 0 1",
+        "16 1 0", "16 0 0", "16 0 0", "16 0 0", "16 0 0", "16 0 1",
+    ]
+
+
+def test_load_vectors_with_a_bad_code_fail(tmp_path):
+    path = tmp_path / "trim_load.vec"
+    with pytest.raises(TrimError, match="outside"):
+        trim_procedure.write_load_vectors(path, [3, 40])
+    assert not path.exists()
+    with pytest.raises(TrimError, match="no codes"):
+        trim_procedure.write_load_vectors(path, [])
+
+
 # fixture deck
 
 def test_fixture_keeps_header_parameters(tmp_path):
@@ -456,3 +498,13 @@ def test_standin_mismatch_is_drawn(driver_run, standin_run):
     search = {trial["code"]: trial["offset"] for trial in trial_lines(standin_run) if trial["tag"] == "search"}
     with_mismatch = driver_run["offsets"][0][2] / 1e-3
     assert abs(with_mismatch - search[0]) > 0.05
+
+
+@pytest.mark.simulation
+def test_standin_load_sequence(standin_run):
+    code = int(figures(standin_run)["code"])
+    lines = [line for line in standin_run.splitlines() if line.startswith("load sequence")]
+    assert len(lines) == 1
+    match = re.fullmatch(r"load sequence for code (\d+): SDATA ([01]) ([01]) ([01]) ([01]) ([01]), then LOAD", lines[0])
+    assert match and int(match.group(1)) == code
+    assert int("".join(match.groups()[1:]), 2) == code

@@ -86,6 +86,7 @@ def run(arguments):
     print(f"code = {result.code}")
     print(f"untrimmed_offset_mv = {result.untrimmed_offset * 1e3:.4f}")
     print(f"step_mv = {result.step * 1e3:.4f}")
+    print(f"load sequence for code {result.code}: {trim_procedure.load_sequence_text(result.code)}", flush=True)
 
 
 def main(argv=None):

@@ -1,8 +1,10 @@
 # Offset trim search
 
 import math
+import operator
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 BITS = 5
 TOP_CODE = 2**BITS - 1
@@ -46,6 +48,44 @@ def code_bits(code):
     if not 0 <= code <= TOP_CODE:
         raise TrimError(f"code {code} outside 0..{TOP_CODE}")
     return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+@dataclass(frozen=True)
+class Frame:
+    sdata: int
+    load: int
+
+
+def load_frames(code):
+    if isinstance(code, bool):
+        raise TrimError(f"code {code} is not an integer")
+    try:
+        code = operator.index(code)
+    except TypeError:
+        raise TrimError(f"code {code!r} is not an integer") from None
+    bits = code_bits(code)
+
+    # five shift cycles from bit 4 down, then the transfer
+    frames = [Frame(sdata=bits[bit], load=0) for bit in reversed(range(BITS))]
+    frames.append(Frame(sdata=0, load=1))
+    return frames
+
+
+def load_sequence_text(code):
+    shifted = " ".join(str(frame.sdata) for frame in load_frames(code) if not frame.load)
+    return f"SDATA {shifted}, then LOAD"
+
+
+def write_load_vectors(path, codes):
+    codes = list(codes)
+    if not codes:
+        raise TrimError("no codes to write")
+    lines = ["// trim load frames written by trim/trim_procedure.py, one SCLK cycle a line: code SDATA LOAD"]
+    for code in codes:
+        lines.extend(f"{code} {frame.sdata} {frame.load}" for frame in load_frames(code))
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def clamp_code(code):

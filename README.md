@@ -4,6 +4,8 @@ Hawtrak is the input track-and-hold of an image-sensor readout chip. It is a dif
 
 In track (P1) each input is sampled onto a 2 pF MIM capacitor through a constant-Vgs bootstrapped switch whose main device sits in a deep-n-well p-well tied to the boost capacitor's bottom plate, which is at the input in track and at VSS in hold. The top plates are held at VTP by the early phase P1E, whose falling edge is the sampling instant. In hold (P2) the capacitors are flipped around a fully differential two-stage OTA, so the held output equals the sampled input with no capacitor-ratio error, and the OTA drives the 1 pF input of the next stage. A switched-capacitor loop holds the output common mode at VCM, and a current DAC at the OTA's cascode sources trims its offset.
 
+The datasheet, doc/datasheet.md, is the user guide to the macro.
+
 ## Block diagram
 
 ```
@@ -38,48 +40,54 @@ In track (P1) each input is sampled onto a 2 pF MIM capacitor through a constant
 | INP, INN | input | differential input, 1 Vpp full scale, from 500 ohm a side |
 | OUTP, OUTN | output | held output, 1 pF a side |
 | P1, P1E, P2 | input | non-overlapping phases: P1E falls at T/2 - 2.0 ns, P1 at T/2 - 1.5 ns, P2 is high from T/2 - 0.5 ns to T - 1.0 ns |
-| TRIM0..TRIM4 | input | offset-binary trim code, static |
+| TRIM0..TRIM4 | input | offset-binary trim code, TRIM0 the LSB, driven by the trim register |
 
 ## Results
 
-Unless a row says otherwise, each figure below comes from the benches of a fresh-clone run of `bash .ci/run` on 2026-12-22 (the commit that started the hold-phase switches in their off state), which simulated the extracted sampler with every other block as schematic. The run was read bench by bench before it ended. Since then the bootstrap has changed (XMNHG returns to IN), the stability deck powers its hold-phase circuit only after the transient, and the switches block is drawn. Rows marked 2026-12-23 come from `signoff sim signoff/hawtrak.toml BENCH --corner C` on those changes, one bench at one corner, with the sampler extracted and every other block as schematic; the sampling row comes from `signoff sim signoff/sampler.toml sampling`, with both the sampler and the switches block extracted. Worst is the worst of the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V).
+The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value, its view and its run, and this table gives the worst of each. Run A is `bash .ci/run` on a fresh clone of commit e171d5f (2026-12-23), which simulated the extracted sampler with every other block on its schematic. Run B is the same on commit 14df3ff for signoff/sampler.toml, with both drawn blocks extracted. Run C is `signoff sim signoff/hawtrak.toml model --corner C` at each corner, and run D is `signoff sim` of the logic and flow benches, both on 2026-12-23. Worst is over the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V) and, for the trim rows, over 30 mismatch samples.
 
-| Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.032 mV | tt | met |
-| Held error, full-scale staircase (function) | at most 1 mV | 0.090 mV | ss_hot | met |
-| SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 74.1 dB | ss_hot | met on the extracted sampler |
-| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 89.9 dB | ss_cold | met on both extracted blocks, 2026-12-23 (96.2 dB at tt, 90.5 dB at ss_hot, 101.4 dB at ff_cold) |
-| Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.019 % | ss_hot | met |
-| Settling error at 40 MS/s (stretch) | at most 0.1 % | 2.5 % | ss_hot | missed, stretch (`signoff sim`, ss_hot and ss_cold) |
-| Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.58 mV | ss_hot, sample 3 | met at ss_hot, 2026-12-23 (`signoff sim ... trim --corner ss_hot`, 10 samples, extracted sampler); tt and ff_cold were not run again after the bootstrap change |
-| Trim range (trim_range) | at least 15 mV | 15.27 mV | ss_hot, sample 7 | met, same run |
-| Differential phase margin (phase_margin) | at least 55 deg | 83.0 deg | ff_cold | met, 2026-12-23 (84.9 to 89.1 deg at the other corners), before the bootstrap change |
-| Common-mode phase margin (cm_phase_margin) | at least 55 deg | 108 deg | ss_cold | met, 2026-12-23 (111.8 deg at ff_cold), before the bootstrap change |
-| Bias start-up from the zero-current state (startup) | at most 5 us | 0.79 us | ss_cold | met |
-| SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.22 dB | ff_cold | met |
-| Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 4.22 mW | tt | met |
-| Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -404 mV | ss_cold | missed, 2026-12-23 (CMFB start-up; -269 mV at tt, -396 mV at ss_hot, -279 mV at ff_cold), listed in signoff/pending |
-| Reverse junction margin (junction_stress) | at least 0 mV | 574 mV | ss_hot | met, 2026-12-23 |
-| Model against transistors (model_agreement) | at most 0.5 mV | not built | | listed in signoff/pending |
-| Logic bench, reset, slack, routing | | not built | | listed in signoff/pending |
+| Figure | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.031 mV | tt | A | met |
+| Held error, full-scale staircase (function) | at most 1 mV | 0.084 mV | ss_hot | A | met |
+| SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 80.5 dB | ss_hot | A | met |
+| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 89.9 dB | ss_cold | B | met |
+| Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.016 % | ss_hot | A | met |
+| Settling error at 40 MS/s (settling_40msps, stretch) | at most 0.1 % | 11.0 % | ss_cold | A | missed, stretch |
+| Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.58 mV | ss_hot, sample 3 | A | met |
+| Trim range (trim_range) | at least 15 mV | 15.27 mV | ss_hot, sample 7 | A | met |
+| Differential phase margin (phase_margin) | at least 55 deg | 83.3 deg | ff_cold | A | met |
+| Common-mode phase margin (cm_phase_margin) | at least 55 deg | 107.4 deg | ss_cold | A | met |
+| Bias start-up from the zero-current state (startup) | at most 5 us | 0.69 us | ss_cold | A | met |
+| SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.17 dB | ff_cold | A | met |
+| Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 4.22 mW | tt | A | met |
+| Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -404 mV | ss_cold | A | missed, listed in signoff/pending |
+| Reverse junction margin (junction_stress) | at least 0 mV | 574 mV | ss_hot | A | met |
+| Model against transistors, full-scale step (model_agreement) | at most 0.5 mV | 0.157 mV | ss_hot | C | met |
+| Logic testbench failures (logic_bench) | 0 | 0 | | D | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | D | met |
+| Setup slack, slow and fast, 5% derate (setup_slack) | at least 0 ns | 37.2 ns | slow | D | met |
+| Hold slack, slow and fast, 5% derate (hold_slack) | at least 0 ns | 0.142 ns | fast | D | met |
+| Router violations (route_violations) | 0 | 0 | | D | met |
 
 The project's own rows:
 
-| Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Output common mode from VCM (output_common_mode) | at most 20 mV | 16.2 mV | ss_cold | met; 22.2 mV at the ss_low_rc crossing, listed |
-| Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | met, 2026-12-23 (102.6 deg at ff_cold), before the bootstrap change |
-| Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.90 us | ss_cold | met |
-| Output common mode within 5 mV after the ramp (powerup_common_mode) | at most 5 us | 2.15 us | ss_cold | met |
-| Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 650 mV | ss_cold | missed, 2026-12-23 (supply ramp; 538 mV at tt, 473 mV at ss_hot, 530 mV at ff_cold; 461 mV at most outside the ramp, from the CMFB in start-up), listed in signoff/pending |
-| Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
+| Figure | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| Output common mode from VCM (output_common_mode) | at most 20 mV | 16.6 mV | ss_cold | A | met; 22.2 mV at the ss_low_rc crossing, listed |
+| Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | A | met |
+| Trim reference loop margin (reference_loop_margin) | at least 55 deg | 65.5 deg | every corner | A | met; 35 deg at the ss_low_rc crossing, listed |
+| Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.90 us | ss_cold | A | met |
+| Output common mode within 5 mV after the ramp (powerup_common_mode) | at most 5 us | 2.15 us | ss_cold | A | met |
+| Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_hot | A | met |
+| Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 650 mV | ss_cold | A | missed, listed in signoff/pending |
+| Trim step against 1/beta (trim_step_ratio) | at most 5 % | 2.2 % | ss_cold | C | met |
 
-The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23. Every row that the corners meet is met at the crossings too, except the output common mode (22.2 mV) and the trim reference loop's margin (35 deg) at ss_low_rc, both listed in signoff/pending. The oxide and forward-bias rows miss there as they do at the corners.
+The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23. Every row that the corners meet is met at the crossings too, except the output common mode (22.2 mV) and the trim reference loop's margin (35 deg) at ss_low_rc, both listed in signoff/pending. The oxide and forward-bias rows miss there as they do at the corners. The model's long records (4096-sample spectra, linearity, and the trim yield of 1000 parts) are in doc/model_records.md.
 
 ## Commands
 
-You need the sign-off command `signoff`, ngspice with its shared library, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, and the Python packages numpy, pytest and gdstk. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the sign-off command `signoff`, ngspice with its shared library, Magic, Netgen and KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT`, and the Python packages numpy, pytest and gdstk. `make plots` also needs matplotlib. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 The main job simulates the whole macro on transistors at the typical corner and prints the held levels of the full-scale staircase:
 
@@ -96,10 +104,28 @@ On a fresh machine, `bash .ci/run` installs what the tests use (make, pytest, nu
 | `make sizes` | device tables from the kit, then the sizing script; writes build/design/sizes.json |
 | `make layout` | draws the sampler core and the switches block into build/layout/ and renders doc/sampler_layout.png and doc/switches_layout.png |
 | `make crossings` | runs the function, stability, startup and stress benches once at each crossing of the specification's ranges and rewrites doc/crossings.md; outside CI |
+| `make logic` | the trim register's testbench around the model and its reset test, in Icarus |
+| `make flow` | the trim register through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
+| `make model-spectrum`, `make model-linearity`, `make model-trim-yield` | the model's long records, written into doc/model_records.md; outside CI |
+| `make plots` | the datasheet curves from the spec folders in PLOT_RUNS (default build/signoff/hawtrak/spec) |
 
 ## Trim procedure
 
-trim/hawtrak_trim_search.py is the production procedure that sets a part's trim code, and it is also the `trim` bench of the sign-off configuration. trim/README.md describes it.
+trim/hawtrak_trim_search.py is the production procedure that sets a part's trim code, and it is also the `trim` bench of the sign-off configuration. trim/README.md describes it. The code it finds is shifted into the trim register, rtl/hawtrak_trim.sv, whose outputs drive TRIM0..TRIM4.
+
+| Pin | Direction | Function |
+|---|---|---|
+| SCLK | input | serial clock, rising edge, at most 10 MHz |
+| SDATA | input | shifted in at a rising SCLK edge while LOAD is low, bit 4 first |
+| LOAD | input | at a rising SCLK edge while high, copies the shift register to TRIM0..TRIM4 |
+| RST_N | input | asynchronous, active low; TRIM4..TRIM0 to 10000 (code 16), shift register to 00000 |
+| TRIM0..TRIM4 | output | to the macro; they change only at the LOAD edge |
+
+A code is loaded as five SCLK cycles with LOAD low and SDATA equal to bit 4 down to bit 0, then one cycle with LOAD high. SDATA, LOAD and the release of RST_N may change 0 to 60 ns after a rising SCLK edge (drive them at the falling edge), and TRIM0..TRIM4 settle within 80 ns of the LOAD edge (flow/constraint.sdc).
+
+## Model
+
+model/hawtrak.sv is a real-number SystemVerilog model of the macro with the macro's ports. It models the offset and the trim DAC's transfer, the gain error, and the delay, slewing and single-pole settling of each hold, with seeded kT/C and OTA noise that `+noise=1` turns on. Its parameters are read from the file that `+params=FILE` names. The `model` bench (benches/model_bench.py) fits them to the transistors at each corner, writes them, and compares the model's held value with the transistors' on the full-scale step. model/params/ holds the files of run C.
 
 ## Layout
 
@@ -119,3 +145,4 @@ Magic's sky130 extraction gives no well diodes, so neither extracted block carri
 
 - One sfdr run at tt with the extracted sampler took 539 CPU-seconds (132 clock periods, about 4.1 s a period), against 368 s on the first-cut schematic.
 - The design's failures and their fixes are kept in doc/failures.md, and the design review's findings in doc/design_review.rst.
+- Four planted faults, each a patch in tests/faults/ that sign-off applies to a copy, must be caught: the bias start-up injector left open (startup row), the Miller capacitors wired past their nulling resistors (phase_margin row) and the trim register reset to code 0 (logic_bench row) in signoff/hawtrak.toml, and a Cs unit of the P half drawn on the N side's nets in signoff/sampler.toml (lvs).

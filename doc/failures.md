@@ -121,3 +121,12 @@ After the input switch latch was mended, the worst oxide and forward-bias figure
 
 ## Trim reference loop margin at a crossing
 At the ss_low_rc crossing (ss devices, low res and cap, 0 C, 1.7 V) the trim DAC's reference loop shows 4.3 dB of closed-loop peaking, about 35 deg of margin against the 55 deg row, while every corner of the locked limits shows no peaking (`make crossings`, stability bench). The loop's second stage, the reference units into RU, has a gain near VCM/(n UT) whatever the resistor corner, so the loop's unity gain is set by the amplifier's gm over the gate capacitance on GR. 1 pF more on GR raised the margin only from 28 to 32 deg in an earlier run, so it was not kept. The case is not mended and is listed in signoff/pending.
+
+## Model fit missed the hold response at ss_cold
+The first model bench run at ss_cold stopped with a fitted hold response 39 mV rms off the waveform. At the ss corners the output reset in P1 does not reach zero, so the hold after -0.5 V starts from -107 mV (ss_hot) and -160 mV (ss_cold) at the P2 edge, against about -4 mV at tt, while the model starts every hold from zero. Fix: the misfit is taken only after the fitted start of the response, and the fitted delay (2.3 and 3.3 ns at the ss corners) absorbs the climb from that residue. The same residue leaves a memory of about 1.5e-4 of the previous held value at ss_hot, which the model does not carry, and it is most of the 0.157 mV held error there (`signoff sim ... model --corner ss_hot`).
+
+## Trim register testbench never reset
+The first register testbench declared RST_N low from the start, so no falling edge reached the asynchronous reset and every output stayed unknown. Fix: RST_N starts unknown and is driven low at time 0, as a supply-up reset would do.
+
+## Register inputs timed at the wrong edge
+The first constraints let SDATA, LOAD and RST_N change only up to 20 ns after the rising SCLK edge, but the procedure and the testbench change them at the falling edge, 50 ns in at 10 MHz. Fix: the input delays cover 0 to 60 ns after the rising edge, and the setup slack is still 37 ns at the slow corner.

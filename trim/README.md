@@ -32,6 +32,39 @@ Every figure is printed as a `name = number` line at the end of a successful run
 | `untrimmed_offset_mv` | Offset at the DAC midpoint, the mean of the offsets at codes 15 and 16 |
 | `step_mv` | abs(off(31) - off(0)) / 31 |
 
+## Loading the code
+
+The chosen code is held in the trim register (`rtl/hawtrak_trim.sv`), which drives TRIM0 to TRIM4 of the macro and is written through a serial port.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| SCLK | input | Serial clock, active on its rising edge |
+| SDATA | input | Serial data, shifted in while LOAD is low |
+| LOAD | input | Copies the shift register to the outputs while high |
+| RST_N | input | Asynchronous reset, active low |
+| TRIM0 to TRIM4 | output | Trim code to the macro, TRIM0 is the LSB |
+
+You load a code in six SCLK cycles. In the first five, LOAD is low and SDATA carries bit 4 down to bit 0. In the sixth, LOAD is high, and the rising SCLK edge of that cycle copies the shift register to TRIM4 to TRIM0. The outputs change at no other edge, so the offset keeps the previous code while the new one is shifted in. After its figures the procedure prints the sequence of the chosen code, for example
+
+    load sequence for code 17: SDATA 1 0 0 0 1, then LOAD
+
+`trim_procedure.load_frames` returns the same six cycles as (SDATA, LOAD) pairs, and `trim_procedure.write_load_vectors` writes them for a list of codes, one cycle a line as code, SDATA and LOAD. That file is what the logic testbench reads.
+
+| Register | After reset |
+| --- | --- |
+| TRIM4 to TRIM0 | 10000 (code 16, next to the DAC midpoint) |
+| Shift register | 00000 |
+
+You change SDATA and LOAD at the falling SCLK edge. The register is timed in `flow/constraint.sdc` for inputs, the release of RST_N included, that change between 0 ns and 60 ns after a rising edge.
+
+| Parameter | Value |
+| --- | --- |
+| SCLK frequency | at most 10 MHz |
+| SDATA, LOAD and RST_N release after the rising SCLK edge | 0 ns to 60 ns |
+| TRIM4 to TRIM0 settled after the LOAD edge | within 80 ns |
+
+The `logic` bench of signoff (`tb/run_logic.py`) loads every code in this way into the register, which drives the macro model, and checks the outputs and the step of the held offset from one code to the next. It prints `failures` and, from a separate reset test with unknown and floating inputs, `reset_unknowns`. You can run it by hand with `make logic`, which writes to `build/logic`.
+
 ## Running it
 
 Signoff starts the procedure from the project root as
@@ -60,6 +93,6 @@ A sample fails, and the command exits with status 1 and the reason on standard e
 
 ## Tests
 
-`tests/test_trim.py` checks the search on linear and bowed fake DACs, the failure cases, and three short ngspice sessions on the stand-in netlist in `tests/cases/trim/`. The stand-in is a static circuit whose offset falls by about 1.6 mV a code and moves with temperature. It is used only by the tests. Run them with
+`tests/test_trim.py` checks the search on linear and bowed fake DACs, the failure cases, the load frames, and three short ngspice sessions on the stand-in netlist in `tests/cases/trim/`. The stand-in is a static circuit whose offset falls by about 1.6 mV a code and moves with temperature. It is used only by the tests. Run them with
 
     python3 -m pytest tests/test_trim.py

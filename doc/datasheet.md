@@ -1,0 +1,153 @@
+# Hawtrak sample-and-hold datasheet
+
+Hawtrak is a differential track-and-hold for the column outputs of an image sensor. It samples a 1 Vpp differential input at 20 MS/s through bootstrapped switches onto 2 pF capacitors and flips those capacitors around a two-stage OTA, so the held output equals the sampled input without a capacitor-ratio error. It holds 10-bit accuracy into a 1 pF load a side. It is a hard macro on SKY130 with a 5-bit offset trim, a serial trim register and a production procedure that finds each part's code.
+
+## Block diagram
+
+```
+            P1 P1E P2                                         TRIM0..TRIM4
+               |                                                    |
+         hawtrak_switches                                  hawtrak_trimdac <-- hawtrak_trim
+         (clock buffers, top-plate and flip switches,          | TRP TRN      (SCLK SDATA
+          output reset)                                        |               LOAD RST_N)
+  INP --+--[bootstrap]--BOTP--| Cs |--TOPP--> VIN [             ]--+-- OUTP
+  INN --+--[bootstrap]--BOTN--| Cs |--TOPN--> VIP [ hawtrak_ota ]--+-- OUTN
+         hawtrak_sampler                          ^ CMC   VBCM      |
+                                                  hawtrak_cmfb (switched capacitor)
+                        hawtrak_bias (constant-gm reference, start-up, VTP)
+```
+
+In track (P1) each input is connected to the bottom plate of its sampling capacitor, and the top plates are held at VTP (about 1.0 V) by the early phase P1E. The falling edge of P1E is the sampling instant. In hold (P2) each bottom plate is connected to its own side's output, and the OTA drives the top plates back to their sampled level. A switched-capacitor loop holds the output common mode at VCM, and a current DAC at the OTA's cascode sources cancels the offset.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.7 V to 1.9 V |
+| VSS | supply | ground |
+| VCM | input | input and output common mode, 0.9 V |
+| INP, INN | input | differential input, 1 Vpp full scale about VCM |
+| OUTP, OUTN | output | held differential output, for up to 1 pF a side |
+| P1, P1E, P2 | input | clock phases, CMOS levels |
+| TRIM0..TRIM4 | input | offset trim code, offset binary, TRIM0 is the LSB; driven by the trim register |
+
+The characteristics below hold with each input driven from 500 ohm and each output loaded with 1 pF to VCM.
+
+## Clock phases
+
+You must supply three non-overlapping phases. At 20 MS/s the period T is 50 ns.
+
+| Phase | High | Low | Role |
+|---|---|---|---|
+| P1E | from 0 to T/2 - 2.0 ns | from T/2 - 2.0 ns to T | top plates to VTP; its falling edge is the sampling instant |
+| P1 | from 0 to T/2 - 1.5 ns | from T/2 - 1.5 ns to T | input switches on (track), output reset |
+| P2 | from T/2 - 0.5 ns to T - 1.0 ns | otherwise | hold; the output is valid at the end of P2 |
+
+The benches use 100 ps edges and drive each phase pin through 100 ohm. The next stage should sample the output no earlier than 1.0 ns before P2 falls.
+
+## Trim interface
+
+The trim code is held in hawtrak_trim, a 5-bit register in the chip's logic (rtl/hawtrak_trim.sv) whose outputs drive TRIM0..TRIM4. You load it serially, and its outputs change only when you strobe LOAD.
+
+| Pin | Direction | Description |
+|---|---|---|
+| SCLK | input | serial clock, at most 10 MHz, rising edge active |
+| SDATA | input | serial data, MSB (bit 4) first |
+| LOAD | input | at a rising SCLK edge with LOAD high, the shifted code is copied to TRIM0..TRIM4; no shift happens in that cycle |
+| RST_N | input | active-low asynchronous reset; sets TRIM4..TRIM0 to 10000 (code 16) and clears the shift register |
+| TRIM0..TRIM4 | output | to the macro's trim pins |
+
+| Timing | Value |
+|---|---|
+| SCLK frequency | at most 10 MHz |
+| SDATA, LOAD and the release of RST_N | change 0 to 60 ns after a rising SCLK edge (drive them at the falling edge) |
+| TRIM0..TRIM4 settled | within 80 ns of the rising SCLK edge that takes LOAD |
+
+To load code D you send five SCLK cycles with LOAD low and SDATA equal to bit 4, 3, 2, 1 and 0 of D, then one SCLK cycle with LOAD high. After reset the code is 16, which sits half a step from the DAC midpoint.
+
+## Electrical characteristics
+
+Each figure is the least, typical and greatest value over the four corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.7 V and 85 C, ss_cold at 1.7 V and 0 C, ff_cold at 1.9 V and 0 C) and, for the trim rows, over 10 mismatch samples at each of tt, ss_hot and ff_cold. Typical is the tt value, or the median of the tt samples. The view says which netlist was simulated. "Extracted sampler" means the sampler core from its extracted layout with every other block on its schematic. The runs are listed after the table.
+
+| Parameter | Min | Typ | Max | Limit | View | Run |
+|---|---|---|---|---|---|---|
+| Held error over a full-scale staircase, offset removed | 0.025 mV | 0.031 mV | 0.084 mV | at most 1 mV | extracted sampler | A |
+| SFDR, 63/128 fs tone, 1 Vpp, 128 samples | 80.5 dB | 90.2 dB | 98.1 dB | at least 60 dB | extracted sampler | A |
+| Sampler alone, SFDR on the bottom plates | 89.9 dB | 96.2 dB | 101.4 dB | at least 66 dB | sampler and switches extracted | B |
+| Settling error at the end of hold, 1 V step, 20 MS/s | 0.0035 % | 0.0035 % | 0.016 % | at most 0.1 % | extracted sampler | A |
+| Settling error at 40 MS/s (stretch) | 0.083 % | 0.34 % | 11.0 % | at most 0.1 % (missed, stretch) | extracted sampler | A |
+| Offset after trim, worst of 0 C, 85 C, 1.7 V and 1.9 V | 0.065 mV | 0.29 mV | 0.58 mV | at most 1 mV | extracted sampler | A |
+| Trim range, smaller half-range at the input | 15.27 mV | 17.03 mV | 18.01 mV | at least 15 mV | extracted sampler | A |
+| Differential loop phase margin | 83.3 deg | 85.3 deg | 89.1 deg | at least 55 deg | extracted sampler | A |
+| Common-mode loop phase margin | 107.4 deg | 110.6 deg | 111.8 deg | at least 55 deg | extracted sampler | A |
+| Bias start-up from the zero-current state | 0.41 us | 0.55 us | 0.69 us | at most 5 us | extracted sampler | A |
+| SNR at 85 C, .noise estimate plus sampled kT/C | 66.17 dB | 66.37 dB | 66.52 dB | at least 66 dB | extracted sampler | A |
+| Supply power, 1.8 V, 20 MS/s, tt | | 4.22 mW | | at most 4.5 mW | extracted sampler | A |
+| Oxide and drain-source margin, full-scale input | -404 mV | -269 mV | -269 mV | at least 0 mV (missed) | extracted sampler | A |
+| Reverse junction margin, full-scale input | 574 mV | 770 mV | 998 mV | at least 0 mV | extracted sampler | A |
+| Model against transistors, full-scale step | 0.0023 mV | 0.011 mV | 0.157 mV | at most 0.5 mV | model and extracted sampler | C |
+| Failed checks of the logic testbench | | 0 | | 0 | RTL | D |
+| Unknown outputs after reset | | 0 | | 0 | RTL | D |
+| Setup slack, slow and fast corners, 5% derate | | 37.2 ns (slow) | | at least 0 ns | routed register | D |
+| Hold slack, slow and fast corners, 5% derate | | 0.142 ns (fast) | | at least 0 ns | routed register | D |
+| Violations left by the router | | 0 | | 0 | routed register | D |
+
+The project's own rows are met over the same corners: the output common mode stays within 16.6 mV of VCM (limit 20 mV), the held offset settles within 0.1 mV by 1.9 us after the supply ramp and the output common mode within 5 mV by 2.15 us (limit 5 us each), the stage 1 common-mode loop and the trim reference loop have at least 95.6 and 65.5 deg of margin (limit 55 deg), and the trim step at the input is within 2.3% of the top-plate step times 1/beta (limit 5%, run C). The largest forward bias of any junction is 650 mV at ss_cold in the supply ramp, against the project's 300 mV row, which is missed and listed in signoff/pending. At the crossings of the supply, temperature and RC ranges (doc/crossings.md) the output common mode reaches 22.2 mV and the trim reference loop's margin falls to 35 deg, both at ss_low_rc and both listed.
+
+| Run | What was run |
+|---|---|
+| A | `bash .ci/run` on a fresh clone of commit e171d5f (2026-12-23): the whole `signoff run signoff/hawtrak.toml`, extracted sampler, every other block on its schematic |
+| B | `bash .ci/run` on a fresh clone of commit 14df3ff (2026-12-23): `signoff run signoff/sampler.toml`, both drawn blocks extracted; the layout files are polygon for polygon the same in later commits |
+| C | `signoff sim signoff/hawtrak.toml model --corner C` at each corner (2026-12-23), extracted sampler, with model/hawtrak.sv in Icarus |
+| D | `signoff sim signoff/hawtrak.toml logic` and `signoff sim signoff/hawtrak.toml flow` (2026-12-23), the register in Icarus and through the stock OpenROAD flow on sky130hd |
+
+The oxide margin is negative because the common-mode loop drives its refresh switches 0.4 V below ground while the OTA's first stage is still off in start-up, so those switches see 2.1 V from gate to drain for a few hundred nanoseconds. In steady operation no device sees more than VDD. doc/failures.md gives the attempts made on it.
+
+## Typical curves
+
+![Held error over the staircase](datasheet_held_error.png)
+
+The held error over the nine-level staircase of the function bench, after the zero-input offset is removed, at each corner (run A).
+
+![Spectrum of the sfdr record](datasheet_sfdr_spectrum.png)
+
+The spectrum of the 128 held samples of a 63/128 fs tone at ss_hot, the worst corner (run A). The transistors carry no noise in transient, so the floor is the circuit's own distortion and settling.
+
+![Step response and settling](datasheet_settling.png)
+
+The settling bench's -0.5, +0.5 and -0.5 V steps at tt, and the error of the +0.5 V hold against its end value (`signoff sim signoff/hawtrak.toml settling --corner tt`, extracted sampler, 2026-12-23). The dashed line is 0.1 % of the step.
+
+![Offset against trim code](datasheet_trim_offset.png)
+
+The offsets that the trim procedure measured at 27 C and 1.8 V for 10 mismatch samples at tt (run A). The shaded band is the 1 mV limit.
+
+## Trim procedure
+
+Each part is trimmed once in production. With both inputs tied to VCM through their source resistors and the clock running at 20 MS/s, the held output is the offset referred to the input, because the macro has unity gain. trim/hawtrak_trim_search.py measures the offset at codes 0, 31, 15 and 16, predicts the code that brings it nearest zero from the line through codes 0 and 31, and then measures that code and its neighbours, moving at most four times. It keeps the measured code with the smallest offset. You then load that code into the register as described under Trim interface. trim/README.md describes the procedure and its failure cases.
+
+The code is searched at 27 C and 1.8 V. Run A held the chosen codes within 0.58 mV of zero at 0 C, 85 C, 1.7 V and 1.9 V. On the model, the procedure trimmed 1000 parts drawn from the spread of run A at each of tt, ss_hot and ff_cold with a yield of 100%, and the worst offset at the five conditions was 0.68 mV (ss_hot, 85 C). doc/model_records.md gives that record.
+
+## Model
+
+model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors by the model bench (run C).
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Offset at the DAC midpoint (offset_mid_v) | 0.182 mV | 0.128 mV | 0.142 mV | 0.264 mV |
+| Trim step (trim_step_v) | -1.098 mV | -1.103 mV | -1.137 mV | -1.097 mV |
+| Gain error (gain - 1) | -0.0050 % | -0.0014 % | -0.0022 % | -0.0107 % |
+| Delay from P2 (delay_s) | 0.95 ns | 2.33 ns | 3.31 ns | 0.67 ns |
+| Slew rate (slew_v_per_s) | 122 V/us | 105 V/us | 85 V/us | 160 V/us |
+| Settling time constant (tau_s) | 0.84 ns | 1.23 ns | 1.16 ns | 0.58 ns |
+| OTA hold noise, rms (ota_noise_v) | 134 uV | 151 uV | 127 uV | 125 uV |
+| Sampled kT/C, rms (ktc_noise_v) | 71 uV | 72 uV | 63 uV | 74 uV |
+
+The parameters are those of the nominal part, without mismatch. On 4096-sample records with its noise on, the model gives an SNDR of 66.5 to 68.0 dB over the corners. It carries no distortion, so use the transistor figures above for SFDR. doc/model_records.md gives the long records made with it, and what the model leaves out.
+
+## Layout
+
+![Drawn blocks](datasheet_layout.png)
+
+The sampler core (205.9 by 79.1 um) holds both bootstrapped switches and the sampling capacitors, ten 200 fF MIM units a side in a common-centroid array inside a ring of dummies, with both switches mirrored about the array's axis. The switches block (319.1 by 53.8 um) holds the flip bootstraps, the top-plate switches, the clock buffers and the output reset, also mirrored about its axis. The OTA, the common-mode loop, the bias and the trim DAC are delivered as schematics. The register is hardened separately by the kit's stock OpenROAD flow (flow/).
+
+The pictures on this page are drawn by doc/plots.py from the run folders named above (`make plots`).
