@@ -10,6 +10,10 @@ let tail_margin_mv = 1000*(@m.xb_ota.xm0.msky130_fd_pr__nfet_01v8[vds] - @m.xb_o
 echo "op_error_mv = $&op_error_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 
+* trim reference node against VCM, which holds only while the reference loop has gain
+let ref_error_mv = 1000*abs(v(xr_trim.rt) - v(vcmr))
+echo "ref_error_mv = $&ref_error_mv"
+
 * differential loop: voltage then current injection
 alterparam va_p = 1
 alterparam va_n = -1

@@ -130,3 +130,15 @@ The first register testbench declared RST_N low from the start, so no falling ed
 
 ## Register inputs timed at the wrong edge
 The first constraints let SDATA, LOAD and RST_N change only up to 20 ns after the rising SCLK edge, but the procedure and the testbench change them at the falling edge, 50 ns in at 10 MHz. Fix: the input delays cover 0 to 60 ns after the rising edge, and the setup slack is still 37 ns at the slow corner.
+
+## Trim reference loop out of gain at low resistance
+The 35 deg that the stability bench read at the ss_low_rc crossing came from closed-loop peaking, which the bench converts to a margin as if the loop were a two-pole loop with high gain. A loop-gain deck of the reference loop alone, broken at XMA1's gate, showed instead 103 deg of margin and only 11 dB of loop gain at ss_low_rc (18 dB at ss_cold, 38 dB at tt), with RT 57 mV below VCM, so the unit current was 6% low there. The units need 1.3 to 1.5 V of source-gate voltage at 1.7 V, which puts GR at 0.18 V, where XMA2 leaves saturation. Fix: the 47 unit pfets are pfet_01v8_lvt of the same size, which lifts GR to 0.55 V at ss_low_rc and 0.62 V at ss_cold, gives 50 to 53 dB of loop gain at every corner and holds RT within 2 mV of VCM. The stability bench now prints that error (ref_error_mv, project row reference_loop_accuracy, 5 mV): 56.7 mV before and 0.20 mV after at ss_low_rc, where the peaking is gone. The change raised the step at ss_hot by about 1% (trim bench, 10 samples: range 15.49 mV, trimmed offset 0.58 mV) and shortened the offset settling after the ramp at ss_cold from 1.90 to 1.50 us, because GR has less far to slew.
+
+## Drawn flip bootstraps still latch with local straps
+A second drawing of the switches block moved the top-plate switch into its own deep n-well outside the bootstrap's span and strapped H, G and the local clocks on met3 and met4 above their devices, which cut the extracted wiring on H from 40.1 to 12.2 fF and on G from 38.9 to 10.4 fF. signoff/sampler.toml passed on it (sampling 89.9 to 101.6 dB). Simulated extracted in the macro, both flip bootstraps still stayed on from 400 to 600 ns at ss_cold while the outputs sat near 0.03 V (oxide margin -609 mV against -511 mV for the first drawing, stress bench). With the input near ground the kick on H reaches only 0.78 to 0.85 V, against about 1.0 V that XMGD needs to pull G below XMPS's threshold, while XMNHG and XMNHC with XMNH drain H until CKL falls. Deleting the extracted wiring on H, or on Q2B and the local clocks, raised that peak by 0.15 V at most and did not cure the latch, so the schematic has only about 0.1 V to spare there and the fix belongs in the bootstrap's turn-off, not in the drawing. The first drawing was kept, since the macro does not use either.
+
+## Start-up: CMC clamp
+A clamp on CMC was tried in the OTA, an nfet from VDD whose gate sat at the Vgs of a 0.4 uA mirror of VBP, sourcing about 1.6 uA at CMC = 0 and under 2 nA at the lowest running CMC, together with a second pull-up on the bias start-up node SU. The oxide margin at ss_cold rose from -404 to -307 mV (-227 mV at ff_cold), but the outputs stayed near 0.05 V in every hold to the end of the stress bench. The excursion of CMC below ground is what ends the start-up state, because the extra drive of XM13A/B lets the outputs rise in track until the input pair conducts in hold, and a clamp at ground takes that away. It was reverted.
+
+## Start-up: faster bias and trim output clamps
+A second pull-up on SU (0.42/2 um) kept the start-up injector on until VBN is about 60 mV higher, so the bias was up about 150 ns after the ramp at ss_cold instead of 370 ns. Clamps on TRP and TRN (20/1 um nfets from VDD, gated by a diode with no bias dependence) held them near ground while the bias is off, where the top plates otherwise kick them below ground at each hold start. The oxide margin went to -356 mV at ss_cold, -317 mV at ss_hot, -145 mV at tt and -153 mV at ff_cold, and the function and startup benches kept their figures. Both were reverted, because the stability deck's transient operating point failed with the second pull-up, and with the clamps alone its hold operating point moved (outputs at 1.29 V, loop gain 43 dB instead of 85 dB).
