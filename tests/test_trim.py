@@ -508,3 +508,22 @@ def test_standin_load_sequence(standin_run):
     match = re.fullmatch(r"load sequence for code (\d+): SDATA ([01]) ([01]) ([01]) ([01]) ([01]), then LOAD", lines[0])
     assert match and int(match.group(1)) == code
     assert int("".join(match.groups()[1:]), 2) == code
+
+
+def test_settled_trial_is_not_rerun():
+    assert trim_procedure.longer_trial(4, 0.0) is None
+    assert trim_procedure.longer_trial(4, 0.019e-3) is None
+    assert trim_procedure.longer_trial(4, -0.019e-3) is None
+
+
+def test_moving_trial_is_rerun_longer():
+    # the ss_hot sample 2 trial of a fresh-clone run moved by 0.51 mV in its last period
+    assert trim_procedure.longer_trial(4, -0.5075e-3) == 8
+    assert trim_procedure.longer_trial(8, 0.021e-3) == 16
+
+
+def test_trial_still_moving_at_the_limit_fails():
+    with pytest.raises(TrimError):
+        trim_procedure.longer_trial(16, 0.05e-3)
+    with pytest.raises(TrimError):
+        trim_procedure.longer_trial(4, float("nan"))

@@ -42,7 +42,8 @@ def progress_printer(codes_only, bench):
             return
         print(
             f"trial {trial}: {tag}, code {code}, {temperature:g} C, {supply:.2f} V, "
-            f"offset {value * 1e3:+.4f} mV (change from the period before {bench.last_change * 1e3:+.4f} mV)",
+            f"offset {value * 1e3:+.4f} mV (change from the period before {bench.last_change * 1e3:+.4f} mV, "
+            f"{bench.trial_periods} periods)",
             flush=True,
         )
 

@@ -171,8 +171,7 @@ class TrimBench:
         self.period = self.session.vector("const.trim_period")[0]
         if not math.isfinite(self.period) or self.period <= 0:
             raise TrimError(f"clock period {self.period} s is not usable")
-        self.stop_time = periods * self.period
-        self.sample_time = self.stop_time - 1.0e-9
+        self.sample_time = periods * self.period - 1.0e-9
 
     def measure(self, trial, code, temperature, supply):
         session = self.session
@@ -196,23 +195,37 @@ class TrimBench:
         session.command("reset")
         session.command(f"option temp={temperature}")
 
+        # Run the trial longer while the held value still moves, because a
+        # condition can start from an operating point some periods away from its own.
+        periods = self.periods
+        while periods:
+            plot, value = self.transient(trial, periods)
+            self.trial_periods = periods
+            periods = trim_procedure.longer_trial(periods, self.last_change)
+        return trim_procedure.Measurement(trial=trial, plot=plot, value=value)
+
+    def transient(self, trial, periods):
+        session = self.session
+        stop_time = periods * self.period
+        sample_time = stop_time - 1.0e-9
+
         # run and check for a new, complete plot
         previous_plot = session.current_plot()
-        session.command(f"tran {TIME_STEP} {self.stop_time:.6e}")
+        session.command(f"tran {TIME_STEP} {stop_time:.6e}")
         plot = session.current_plot()
         if not plot.startswith("tran") or plot == previous_plot:
             raise TrimError(f"trial {trial} made no new transient plot (current plot {plot})")
         time = session.vector(f"{plot}.time")
-        if not time or time[-1] < self.stop_time * (1 - 1e-9):
+        if not time or time[-1] < stop_time * (1 - 1e-9):
             reached = time[-1] if time else 0.0
-            raise TrimError(f"trial {trial} stopped at {reached:.4e} s of {self.stop_time:.4e} s")
+            raise TrimError(f"trial {trial} stopped at {reached:.4e} s of {stop_time:.4e} s")
 
         # read the held value and the one a period earlier
         session.command("let trim_difference = v(outp) - v(outn)")
-        held = f"held_t{trial}"
-        lines = session.command(f"meas tran {held} find trim_difference at={self.sample_time:.6e}")
+        held = f"held_t{trial}_{periods}"
+        lines = session.command(f"meas tran {held} find trim_difference at={sample_time:.6e}")
         value = trim_procedure.parse_measure_line(lines, held)
-        earlier = f"earlier_t{trial}"
-        lines = session.command(f"meas tran {earlier} find trim_difference at={self.sample_time - self.period:.6e}")
+        earlier = f"earlier_t{trial}_{periods}"
+        lines = session.command(f"meas tran {earlier} find trim_difference at={sample_time - self.period:.6e}")
         self.last_change = value - trim_procedure.parse_measure_line(lines, earlier)
-        return trim_procedure.Measurement(trial=trial, plot=plot, value=value)
+        return plot, value

@@ -12,6 +12,8 @@ MIDPOINT_CODES = (15, 16)
 SEARCH_TEMPERATURE = 27.0
 NOMINAL_SUPPLY = 1.8
 MAX_MOVES = 4
+SETTLED_CHANGE = 0.02e-3  # V a period, 2% of the trimmed-offset row
+MAX_PERIODS = 16
 
 HOLD_CONDITIONS = (
     ("cold", 0.0, NOMINAL_SUPPLY),
@@ -86,6 +88,19 @@ def write_load_vectors(path, codes):
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def longer_trial(periods, change):
+    """Periods for a rerun of a trial whose held value still moved by change, or None once settled."""
+    if not math.isfinite(change):
+        raise TrimError(f"the change from the period before is {change}, not a number")
+    if abs(change) <= SETTLED_CHANGE:
+        return None
+    if 2 * periods > MAX_PERIODS:
+        raise TrimError(
+            f"the held value still moves by {change * 1e3:+.4f} mV a period after {periods} periods"
+        )
+    return 2 * periods
 
 
 def clamp_code(code):

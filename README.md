@@ -44,46 +44,47 @@ The datasheet, doc/datasheet.md, is the user guide to the macro.
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value, its view and its run, and this table gives the worst of each. Run A is `bash .ci/run` on a fresh clone of commit e171d5f (2026-12-23), which simulated the extracted sampler with every other block on its schematic. Run B is the same on commit 14df3ff for signoff/sampler.toml, with both drawn blocks extracted. Run C is `signoff sim signoff/hawtrak.toml model --corner C` at each corner, and run D is `signoff sim` of the logic and flow benches, both on 2026-12-23. Worst is over the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V) and, for the trim rows, over 30 mismatch samples.
+The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value, its view and its run, and this table gives the worst of each. Run A is `bash .ci/run` on a fresh clone of commit c6aa079 (2026-12-23), which simulated the extracted sampler with every other block on its schematic in signoff/hawtrak.toml, and both drawn blocks extracted in signoff/sampler.toml. Run T is `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold after the trim procedure began to extend a trial whose held value still moves. Worst is over the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V) and, for the trim rows, over 30 mismatch samples.
 
 | Figure | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.031 mV | tt | A | met |
-| Held error, full-scale staircase (function) | at most 1 mV | 0.084 mV | ss_hot | A | met |
-| SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 80.5 dB | ss_hot | A | met |
-| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 89.9 dB | ss_cold | B | met |
+| Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.032 mV | tt | A | met |
+| Held error, full-scale staircase (function) | at most 1 mV | 0.085 mV | ss_hot | A | met |
+| SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 80.4 dB | ss_hot | A | met |
+| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | SAMP_WORST | SAMP_WHERE | A | met |
 | Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.016 % | ss_hot | A | met |
-| Settling error at 40 MS/s (settling_40msps, stretch) | at most 0.1 % | 11.0 % | ss_cold | A | missed, stretch |
-| Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.58 mV | ss_hot, sample 3 | A | met |
-| Trim range (trim_range) | at least 15 mV | 15.27 mV | ss_hot, sample 7 | A | met |
-| Differential phase margin (phase_margin) | at least 55 deg | 83.3 deg | ff_cold | A | met |
+| Settling error at 40 MS/s (settling_40msps, stretch) | at most 0.1 % | 2.25 % | ss_hot | A | missed, stretch |
+| Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.53 mV | ss_hot, sample 3 | T | met |
+| Trim range (trim_range) | at least 15 mV | 15.49 mV | ss_hot, sample 7 | T | met |
+| Differential phase margin (phase_margin) | at least 55 deg | 83.0 deg | ff_cold | A | met |
 | Common-mode phase margin (cm_phase_margin) | at least 55 deg | 107.4 deg | ss_cold | A | met |
 | Bias start-up from the zero-current state (startup) | at most 5 us | 0.69 us | ss_cold | A | met |
 | SNR at 85 C, .noise estimate plus kT/C (snr) | at least 66 dB | 66.17 dB | ff_cold | A | met |
 | Power at tt, 1.8 V, 20 MS/s (power) | at most 4.5 mW | 4.22 mW | tt | A | met |
 | Oxide and drain-source stress margin (oxide_stress) | at least 0 mV | -404 mV | ss_cold | A | missed, listed in signoff/pending |
-| Reverse junction margin (junction_stress) | at least 0 mV | 574 mV | ss_hot | A | met |
-| Model against transistors, full-scale step (model_agreement) | at most 0.5 mV | 0.157 mV | ss_hot | C | met |
-| Logic testbench failures (logic_bench) | 0 | 0 | | D | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | | D | met |
-| Setup slack, slow and fast, 5% derate (setup_slack) | at least 0 ns | 37.2 ns | slow | D | met |
-| Hold slack, slow and fast, 5% derate (hold_slack) | at least 0 ns | 0.142 ns | fast | D | met |
-| Router violations (route_violations) | 0 | 0 | | D | met |
+| Reverse junction margin (junction_stress) | at least 0 mV | 575 mV | ss_hot | A | met |
+| Model against transistors, full-scale step (model_agreement) | at most 0.5 mV | 0.156 mV | ss_hot | A | met |
+| Logic testbench failures (logic_bench) | 0 | 0 | | A | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | A | met |
+| Setup slack, slow and fast, 5% derate (setup_slack) | at least 0 ns | 37.2 ns | slow | A | met |
+| Hold slack, slow and fast, 5% derate (hold_slack) | at least 0 ns | 0.142 ns | fast | A | met |
+| Router violations (route_violations) | 0 | 0 | | A | met |
 
 The project's own rows:
 
 | Figure | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Output common mode from VCM (output_common_mode) | at most 20 mV | 16.6 mV | ss_cold | A | met; 22.2 mV at the ss_low_rc crossing, listed |
+| Output common mode from VCM (output_common_mode) | at most 20 mV | 17.0 mV | ss_cold | A | met; 22.9 mV at the ss_low_rc crossing, listed |
 | Stage 1 common-mode loop margin (stage1_cm_margin) | at least 55 deg | 95.6 deg | ss_hot | A | met |
-| Trim reference loop margin (reference_loop_margin) | at least 55 deg | 65.5 deg | every corner | A | met; 35 deg at the ss_low_rc crossing, listed |
-| Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.90 us | ss_cold | A | met |
-| Output common mode within 5 mV after the ramp (powerup_common_mode) | at most 5 us | 2.15 us | ss_cold | A | met |
-| Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_hot | A | met |
+| Trim reference loop margin (reference_loop_margin) | at least 55 deg | 65.5 deg | every corner | A | met |
+| Trim reference node against VCM (reference_loop_accuracy) | at most 5 mV | 1.47 mV | ff_cold | A | met |
+| Trim step against 1/beta (trim_step_ratio) | at most 5 % | 1.9 % | ss_hot | A | met |
+| Held offset within 0.1 mV after the ramp (offset_settling) | at most 5 us | 1.50 us | ss_cold | A | met |
+| Output common mode within 5 mV after the ramp (powerup_common_mode) | at most 5 us | 1.70 us | ss_cold | A | met |
+| Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.75 us | ss_cold | A | met |
 | Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 650 mV | ss_cold | A | missed, listed in signoff/pending |
-| Trim step against 1/beta (trim_step_ratio) | at most 5 % | 2.2 % | ss_cold | C | met |
 
-The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23. Every row that the corners meet is met at the crossings too, except the output common mode (22.2 mV) and the trim reference loop's margin (35 deg) at ss_low_rc, both listed in signoff/pending. The oxide and forward-bias rows miss there as they do at the corners. The model's long records (4096-sample spectra, linearity, and the trim yield of 1000 parts) are in doc/model_records.md.
+The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23 before the trim DAC's units became lvt pfets. There, every row that the corners meet is met at the crossings too, except the output common mode (22.2 mV) and the trim reference loop's margin (35 deg) at ss_low_rc. The latter came from a reference loop left with 11 dB of gain, which the lvt units mend: `signoff sim design/crossings.toml stability --corner ss_low_rc` then shows no peaking and RT within 0.20 mV of VCM (56.7 mV before), and the function bench at that crossing gives an output common mode of 22.9 mV, which stays listed in signoff/pending. make crossings has not been run again since. The oxide and forward-bias rows miss at the crossings as they do at the corners. The model's long records (4096-sample spectra, linearity, and the trim yield of 1000 parts) are in doc/model_records.md.
 
 ## Commands
 
@@ -125,7 +126,7 @@ A code is loaded as five SCLK cycles with LOAD low and SDATA equal to bit 4 down
 
 ## Model
 
-model/hawtrak.sv is a real-number SystemVerilog model of the macro with the macro's ports. It models the offset and the trim DAC's transfer, the gain error, and the delay, slewing and single-pole settling of each hold, with seeded kT/C and OTA noise that `+noise=1` turns on. Its parameters are read from the file that `+params=FILE` names. The `model` bench (benches/model_bench.py) fits them to the transistors at each corner, writes them, and compares the model's held value with the transistors' on the full-scale step. model/params/ holds the files of run C.
+model/hawtrak.sv is a real-number SystemVerilog model of the macro with the macro's ports. It models the offset and the trim DAC's transfer, the gain error, and the delay, slewing and single-pole settling of each hold, with seeded kT/C and OTA noise that `+noise=1` turns on. Its parameters are read from the file that `+params=FILE` names. The `model` bench (benches/model_bench.py) fits them to the transistors at each corner, writes them, and compares the model's held value with the transistors' on the full-scale step. model/params/ holds the files that `signoff sim signoff/hawtrak.toml model --corner C` wrote on 2026-12-23, whose figures run A repeats.
 
 ## Layout
 

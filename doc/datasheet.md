@@ -71,35 +71,33 @@ Each figure is the least, typical and greatest value over the four corners of th
 
 | Parameter | Min | Typ | Max | Limit | View | Run |
 |---|---|---|---|---|---|---|
-| Held error over a full-scale staircase, offset removed | 0.025 mV | 0.031 mV | 0.084 mV | at most 1 mV | extracted sampler | A |
-| SFDR, 63/128 fs tone, 1 Vpp, 128 samples | 80.5 dB | 90.2 dB | 98.1 dB | at least 60 dB | extracted sampler | A |
-| Sampler alone, SFDR on the bottom plates | 89.9 dB | 96.2 dB | 101.4 dB | at least 66 dB | sampler and switches extracted | B |
+| Held error over a full-scale staircase, offset removed | 0.026 mV | 0.032 mV | 0.085 mV | at most 1 mV | extracted sampler | A |
+| SFDR, 63/128 fs tone, 1 Vpp, 128 samples | 80.4 dB | 90.2 dB | 98.0 dB | at least 60 dB | extracted sampler | A |
+| Sampler alone, SFDR on the bottom plates | SAMP_MIN | SAMP_TYP | SAMP_MAX | at least 66 dB | sampler and switches extracted | A |
 | Settling error at the end of hold, 1 V step, 20 MS/s | 0.0035 % | 0.0035 % | 0.016 % | at most 0.1 % | extracted sampler | A |
-| Settling error at 40 MS/s (stretch) | 0.083 % | 0.34 % | 11.0 % | at most 0.1 % (missed, stretch) | extracted sampler | A |
-| Offset after trim, worst of 0 C, 85 C, 1.7 V and 1.9 V | 0.065 mV | 0.29 mV | 0.58 mV | at most 1 mV | extracted sampler | A |
-| Trim range, smaller half-range at the input | 15.27 mV | 17.03 mV | 18.01 mV | at least 15 mV | extracted sampler | A |
-| Differential loop phase margin | 83.3 deg | 85.3 deg | 89.1 deg | at least 55 deg | extracted sampler | A |
-| Common-mode loop phase margin | 107.4 deg | 110.6 deg | 111.8 deg | at least 55 deg | extracted sampler | A |
+| Settling error at 40 MS/s (stretch) | 0.083 % | 0.34 % | 2.25 % | at most 0.1 % (missed, stretch) | extracted sampler | A |
+| Offset after trim, worst of 0 C, 85 C, 1.7 V and 1.9 V | 0.094 mV | 0.28 mV | 0.53 mV | at most 1 mV | extracted sampler | T |
+| Trim range, smaller half-range at the input | 15.49 mV | 17.13 mV | 18.26 mV | at least 15 mV | extracted sampler | T |
+| Differential loop phase margin | 83.0 deg | 85.4 deg | 89.2 deg | at least 55 deg | extracted sampler | A |
+| Common-mode loop phase margin | 107.4 deg | 110.6 deg | 110.8 deg | at least 55 deg | extracted sampler | A |
 | Bias start-up from the zero-current state | 0.41 us | 0.55 us | 0.69 us | at most 5 us | extracted sampler | A |
-| SNR at 85 C, .noise estimate plus sampled kT/C | 66.17 dB | 66.37 dB | 66.52 dB | at least 66 dB | extracted sampler | A |
+| SNR at 85 C, .noise estimate plus sampled kT/C | 66.17 dB | 66.38 dB | 66.52 dB | at least 66 dB | extracted sampler | A |
 | Supply power, 1.8 V, 20 MS/s, tt | | 4.22 mW | | at most 4.5 mW | extracted sampler | A |
 | Oxide and drain-source margin, full-scale input | -404 mV | -269 mV | -269 mV | at least 0 mV (missed) | extracted sampler | A |
-| Reverse junction margin, full-scale input | 574 mV | 770 mV | 998 mV | at least 0 mV | extracted sampler | A |
-| Model against transistors, full-scale step | 0.0023 mV | 0.011 mV | 0.157 mV | at most 0.5 mV | model and extracted sampler | C |
-| Failed checks of the logic testbench | | 0 | | 0 | RTL | D |
-| Unknown outputs after reset | | 0 | | 0 | RTL | D |
-| Setup slack, slow and fast corners, 5% derate | | 37.2 ns (slow) | | at least 0 ns | routed register | D |
-| Hold slack, slow and fast corners, 5% derate | | 0.142 ns (fast) | | at least 0 ns | routed register | D |
-| Violations left by the router | | 0 | | 0 | routed register | D |
+| Reverse junction margin, full-scale input | 575 mV | 770 mV | 1002 mV | at least 0 mV | extracted sampler | A |
+| Model against transistors, full-scale step | 0.0021 mV | 0.011 mV | 0.156 mV | at most 0.5 mV | model and extracted sampler | A |
+| Failed checks of the logic testbench | | 0 | | 0 | RTL | A |
+| Unknown outputs after reset | | 0 | | 0 | RTL | A |
+| Setup slack, slow and fast corners, 5% derate | | 37.2 ns (slow) | | at least 0 ns | routed register | A |
+| Hold slack, slow and fast corners, 5% derate | | 0.142 ns (fast) | | at least 0 ns | routed register | A |
+| Violations left by the router | | 0 | | 0 | routed register | A |
 
-The project's own rows are met over the same corners: the output common mode stays within 16.6 mV of VCM (limit 20 mV), the held offset settles within 0.1 mV by 1.9 us after the supply ramp and the output common mode within 5 mV by 2.15 us (limit 5 us each), the stage 1 common-mode loop and the trim reference loop have at least 95.6 and 65.5 deg of margin (limit 55 deg), and the trim step at the input is within 2.3% of the top-plate step times 1/beta (limit 5%, run C). The largest forward bias of any junction is 650 mV at ss_cold in the supply ramp, against the project's 300 mV row, which is missed and listed in signoff/pending. At the crossings of the supply, temperature and RC ranges (doc/crossings.md) the output common mode reaches 22.2 mV and the trim reference loop's margin falls to 35 deg, both at ss_low_rc and both listed.
+The project's own rows are met over the same corners: the output common mode stays within 17.0 mV of VCM (limit 20 mV), the held offset settles within 0.1 mV by 1.50 us after the supply ramp and the output common mode within 5 mV by 1.70 us (limit 5 us each), the stage 1 common-mode loop and the trim reference loop have at least 95.6 and 65.5 deg of margin (limit 55 deg), the trim reference node RT stays within 1.5 mV of VCM (limit 5 mV), and the trim step at the input is within 1.9% of the top-plate step times 1/beta (limit 5%), all in run A. The largest forward bias of any junction is 650 mV at ss_cold in the supply ramp, against the project's 300 mV row, which is missed and listed in signoff/pending. At the ss_low_rc crossing (ss devices, low resistance and capacitance, 0 C, 1.7 V) the output common mode reaches 22.9 mV, which is listed too.
 
 | Run | What was run |
 |---|---|
-| A | `bash .ci/run` on a fresh clone of commit e171d5f (2026-12-23): the whole `signoff run signoff/hawtrak.toml`, extracted sampler, every other block on its schematic |
-| B | `bash .ci/run` on a fresh clone of commit 14df3ff (2026-12-23): `signoff run signoff/sampler.toml`, both drawn blocks extracted; the layout files are polygon for polygon the same in later commits |
-| C | `signoff sim signoff/hawtrak.toml model --corner C` at each corner (2026-12-23), extracted sampler, with model/hawtrak.sv in Icarus |
-| D | `signoff sim signoff/hawtrak.toml logic` and `signoff sim signoff/hawtrak.toml flow` (2026-12-23), the register in Icarus and through the stock OpenROAD flow on sky130hd |
+| A | `bash .ci/run` on a fresh clone of commit c6aa079 (2026-12-23): the whole `signoff run` of signoff/hawtrak.toml, with the sampler extracted and every other block on its schematic, and of signoff/sampler.toml, with both drawn blocks extracted |
+| T | `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold (2026-12-23), extracted sampler, after the procedure began to extend a trial whose held value still moves |
 
 The oxide margin is negative because the common-mode loop drives its refresh switches 0.4 V below ground while the OTA's first stage is still off in start-up, so those switches see 2.1 V from gate to drain for a few hundred nanoseconds. In steady operation no device sees more than VDD. doc/failures.md gives the attempts made on it.
 
@@ -115,11 +113,11 @@ The spectrum of the 128 held samples of a 63/128 fs tone at ss_hot, the worst co
 
 ![Step response and settling](datasheet_settling.png)
 
-The settling bench's -0.5, +0.5 and -0.5 V steps at tt, and the error of the +0.5 V hold against its end value (`signoff sim signoff/hawtrak.toml settling --corner tt`, extracted sampler, 2026-12-23). The dashed line is 0.1 % of the step.
+The settling bench's -0.5, +0.5 and -0.5 V steps at tt, and the error of the +0.5 V hold against its end value (run A). The dashed line is 0.1 % of the step.
 
 ![Offset against trim code](datasheet_trim_offset.png)
 
-The offsets that the trim procedure measured at 27 C and 1.8 V for 10 mismatch samples at tt (run A). The shaded band is the 1 mV limit.
+The offsets that the trim procedure measured at 27 C and 1.8 V for 10 mismatch samples at tt (run T). The shaded band is the 1 mV limit.
 
 ## Trim procedure
 
@@ -129,16 +127,16 @@ The code is searched at 27 C and 1.8 V. Run A held the chosen codes within 0.58 
 
 ## Model
 
-model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors by the model bench (run C).
+model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors by the model bench at each corner (`signoff sim signoff/hawtrak.toml model --corner C` on 2026-12-23, the same figures as run A's model bench).
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Offset at the DAC midpoint (offset_mid_v) | 0.182 mV | 0.128 mV | 0.142 mV | 0.264 mV |
-| Trim step (trim_step_v) | -1.098 mV | -1.103 mV | -1.137 mV | -1.097 mV |
-| Gain error (gain - 1) | -0.0050 % | -0.0014 % | -0.0022 % | -0.0107 % |
-| Delay from P2 (delay_s) | 0.95 ns | 2.33 ns | 3.31 ns | 0.67 ns |
-| Slew rate (slew_v_per_s) | 122 V/us | 105 V/us | 85 V/us | 160 V/us |
-| Settling time constant (tau_s) | 0.84 ns | 1.23 ns | 1.16 ns | 0.58 ns |
+| Offset at the DAC midpoint (offset_mid_v) | 0.186 mV | 0.138 mV | 0.131 mV | 0.266 mV |
+| Trim step (trim_step_v) | -1.109 mV | -1.121 mV | -1.143 mV | -1.107 mV |
+| Gain error (gain - 1) | -0.0050 % | -0.0014 % | +0.0011 % | -0.0107 % |
+| Delay from P2 (delay_s) | 0.95 ns | 2.33 ns | 2.83 ns | 0.67 ns |
+| Slew rate (slew_v_per_s) | 122 V/us | 105 V/us | 87 V/us | 160 V/us |
+| Settling time constant (tau_s) | 0.85 ns | 1.23 ns | 1.23 ns | 0.59 ns |
 | OTA hold noise, rms (ota_noise_v) | 134 uV | 151 uV | 127 uV | 125 uV |
 | Sampled kT/C, rms (ktc_noise_v) | 71 uV | 72 uV | 63 uV | 74 uV |
 

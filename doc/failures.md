@@ -142,3 +142,6 @@ A clamp on CMC was tried in the OTA, an nfet from VDD whose gate sat at the Vgs 
 
 ## Start-up: faster bias and trim output clamps
 A second pull-up on SU (0.42/2 um) kept the start-up injector on until VBN is about 60 mV higher, so the bias was up about 150 ns after the ramp at ss_cold instead of 370 ns. Clamps on TRP and TRN (20/1 um nfets from VDD, gated by a diode with no bias dependence) held them near ground while the bias is off, where the top plates otherwise kick them below ground at each hold start. The oxide margin went to -356 mV at ss_cold, -317 mV at ss_hot, -145 mV at tt and -153 mV at ff_cold, and the function and startup benches kept their figures. Both were reverted, because the stability deck's transient operating point failed with the second pull-up, and with the clamps alone its hold operating point moved (outputs at 1.29 V, loop gain 43 dB instead of 85 dB).
+
+## Trim trials read before the held value settled
+In the fresh-clone run on c6aa079, two hold conditions of mismatch sample 2 read 0.47 mV (tt, 0 C) and 0.58 mV (ss_hot, 1.7 V) away from the other conditions, and their progress lines showed the held value still moving by 0.46 and 0.51 mV from the period before. The same sample run by hand with 8 periods a trial read +0.197 mV at 0 C, within 0.02 mV of the other conditions, so the 4-period trial had started from an operating point several periods away from its own. The trimmed_offset row of that run (0.58 mV) came from exactly such a trial, and the model's trim yield drawn from its spread fell to 99.0%. Fix: the procedure runs a trial again with twice the periods, up to 16, while the held value moves by more than 0.02 mV a period, and fails the sample if it still moves after 16.

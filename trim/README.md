@@ -4,7 +4,7 @@ The hawtrak macro cancels its input-referred offset with a 5-bit offset-binary t
 
 ## Measurement
 
-Both macro inputs are tied to VCM through their 500 ohm source resistors, and the macro is clocked at fclk (20 MS/s unless the header sets another value). The offset of a trial is the held differential output v(outp) - v(outn) at the end of the last hold, 1.0 ns before the period ends. Because the macro is a unity-gain sample-and-hold, that value is the offset at its input. A trial runs 4 clock periods by default. Each progress line also gives the change from the hold one period earlier, which you can use to check that the value has settled.
+Both macro inputs are tied to VCM through their 500 ohm source resistors, and the macro is clocked at fclk (20 MS/s unless the header sets another value). The offset of a trial is the held differential output v(outp) - v(outn) at the end of the last hold, 1.0 ns before the period ends. Because the macro is a unity-gain sample-and-hold, that value is the offset at its input. A trial runs 4 clock periods by default. When the held value still moves by more than 0.02 mV from the hold one period earlier, the trial is run again with twice the periods, up to 16, because a condition can start from an operating point some periods away from its own (a 4-period trial once read -0.47 mV where 8 periods gave +0.20 mV). A trial that still moves after 16 periods fails the sample. Each progress line gives the change from the hold one period earlier and the periods the trial ran.
 
 ## Search
 
