@@ -51,7 +51,7 @@ The datasheet (doc/datasheet.md) gives every figure with its least, typical and 
 | Held error, full-scale staircase, tt (function_tt) | at most 1 mV | 0.032 mV | tt | A | met |
 | Held error, full-scale staircase (function) | at most 1 mV | 0.085 mV | ss_hot | A | met |
 | SFDR, 63/128 fs tone, 128 held samples (sfdr) | at least 60 dB | 80.4 dB | ss_hot | A | met |
-| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | SAMP_WORST | SAMP_WHERE | A | met |
+| Sampler alone, SFDR on the bottom plates (sampling_sfdr) | at least 66 dB | 89.9 dB | ss_cold | A | met |
 | Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.016 % | ss_hot | A | met |
 | Settling error at 40 MS/s (settling_40msps, stretch) | at most 0.1 % | 2.25 % | ss_hot | A | missed, stretch |
 | Trimmed offset at 0 C, 85 C, 1.7 V and 1.9 V (trimmed_offset) | at most 1 mV | 0.53 mV | ss_hot, sample 3 | T | met |

@@ -73,7 +73,7 @@ Each figure is the least, typical and greatest value over the four corners of th
 |---|---|---|---|---|---|---|
 | Held error over a full-scale staircase, offset removed | 0.026 mV | 0.032 mV | 0.085 mV | at most 1 mV | extracted sampler | A |
 | SFDR, 63/128 fs tone, 1 Vpp, 128 samples | 80.4 dB | 90.2 dB | 98.0 dB | at least 60 dB | extracted sampler | A |
-| Sampler alone, SFDR on the bottom plates | SAMP_MIN | SAMP_TYP | SAMP_MAX | at least 66 dB | sampler and switches extracted | A |
+| Sampler alone, SFDR on the bottom plates | 89.9 dB | 96.2 dB | 101.4 dB | at least 66 dB | sampler and switches extracted | A |
 | Settling error at the end of hold, 1 V step, 20 MS/s | 0.0035 % | 0.0035 % | 0.016 % | at most 0.1 % | extracted sampler | A |
 | Settling error at 40 MS/s (stretch) | 0.083 % | 0.34 % | 2.25 % | at most 0.1 % (missed, stretch) | extracted sampler | A |
 | Offset after trim, worst of 0 C, 85 C, 1.7 V and 1.9 V | 0.094 mV | 0.28 mV | 0.53 mV | at most 1 mV | extracted sampler | T |
@@ -123,7 +123,7 @@ The offsets that the trim procedure measured at 27 C and 1.8 V for 10 mismatch s
 
 Each part is trimmed once in production. With both inputs tied to VCM through their source resistors and the clock running at 20 MS/s, the held output is the offset referred to the input, because the macro has unity gain. trim/hawtrak_trim_search.py measures the offset at codes 0, 31, 15 and 16, predicts the code that brings it nearest zero from the line through codes 0 and 31, and then measures that code and its neighbours, moving at most four times. It keeps the measured code with the smallest offset. You then load that code into the register as described under Trim interface. trim/README.md describes the procedure and its failure cases.
 
-The code is searched at 27 C and 1.8 V. Run A held the chosen codes within 0.58 mV of zero at 0 C, 85 C, 1.7 V and 1.9 V. On the model, the procedure trimmed 1000 parts drawn from the spread of run A at each of tt, ss_hot and ff_cold with a yield of 100%, and the worst offset at the five conditions was 0.68 mV (ss_hot, 85 C). doc/model_records.md gives that record.
+The code is searched at 27 C and 1.8 V. Run T held the chosen codes within 0.53 mV of zero at 0 C, 85 C, 1.7 V and 1.9 V. On the model, the procedure trimmed 1000 parts drawn from the spread of run T at each of tt, ss_hot and ff_cold with a yield of 100%, and the worst offset at the five conditions was 0.72 mV (ff_cold, 1.7 V). doc/model_records.md gives that record.
 
 ## Model
 
