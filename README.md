@@ -44,7 +44,7 @@ The datasheet, doc/datasheet.md, is the user guide to the macro.
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value, its view and its run, and this table gives the worst of each. Run A is `bash .ci/run` on a fresh clone of commit c6aa079 (2026-12-23), which simulated the extracted sampler with every other block on its schematic in signoff/hawtrak.toml, and both drawn blocks extracted in signoff/sampler.toml. Run T is `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold after the trim procedure began to extend a trial whose held value still moves. Worst is over the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V) and, for the trim rows, over 30 mismatch samples.
+The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value, its view and its run, and this table gives the worst of each. Run A is `bash .ci/run` on a fresh clone of commit c6aa079 (2026-12-23), which simulated the extracted sampler with every other block on its schematic in signoff/hawtrak.toml, and both drawn blocks extracted in signoff/sampler.toml. Run T is `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold after the trim procedure began to extend a trial whose held value still moves. A second fresh-clone run on commit 98c93ac, with that procedure, gave every figure of runs A and T again. Worst is over the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V) and, for the trim rows, over 30 mismatch samples.
 
 | Figure | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|

@@ -43,7 +43,7 @@ You must supply three non-overlapping phases. At 20 MS/s the period T is 50 ns.
 | P1 | from 0 to T/2 - 1.5 ns | from T/2 - 1.5 ns to T | input switches on (track), output reset |
 | P2 | from T/2 - 0.5 ns to T - 1.0 ns | otherwise | hold; the output is valid at the end of P2 |
 
-The benches use 100 ps edges and drive each phase pin through 100 ohm. The next stage should sample the output no earlier than 1.0 ns before P2 falls.
+The benches use 100 ps edges and drive each phase pin through 100 ohm. The held value is specified at T - 1.0 ns, the falling edge of P2, where the benches read it.
 
 ## Trim interface
 
@@ -98,6 +98,7 @@ The project's own rows are met over the same corners: the output common mode sta
 |---|---|
 | A | `bash .ci/run` on a fresh clone of commit c6aa079 (2026-12-23): the whole `signoff run` of signoff/hawtrak.toml, with the sampler extracted and every other block on its schematic, and of signoff/sampler.toml, with both drawn blocks extracted |
 | T | `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold (2026-12-23), extracted sampler, after the procedure began to extend a trial whose held value still moves |
+| B | `bash .ci/run` on a fresh clone of commit 98c93ac (2026-12-23), with the procedure change: every figure equal to those of runs A and T |
 
 The oxide margin is negative because the common-mode loop drives its refresh switches 0.4 V below ground while the OTA's first stage is still off in start-up, so those switches see 2.1 V from gate to drain for a few hundred nanoseconds. In steady operation no device sees more than VDD. doc/failures.md gives the attempts made on it.
 
