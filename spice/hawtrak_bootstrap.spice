@@ -34,21 +34,30 @@ XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as=
 
 * H steps with CKB through the kick capacitor, so the boost path opens before G falls.
 * The kick is set between the boost less |Vtp| and the boost, so XMPS opens and H stays near CT.
+* KB rises fast and falls over about 2 ns through a long nfet, so at the start of
+* track XMNH holds H near CB instead of letting the kick pull it below ground.
 XCK H KB sky130_fd_pr__cap_mim_m3_1 w={kside} l={kside}
-XRK CKB KB VSS sky130_fd_pr__res_high_po w=0.35 l=2
+XMKBP KB CKL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKBN KB CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * H follows IN in track and CT in hold
 * XMNHG returns to IN, not CB: at the start of hold CB falls at once, and through XMNHG
 * it drained the kick on H, so XMPS stayed on and the switch latched half on.
-XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* It is long so that XMNHU wins against it at the start of hold.
+XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * pull H to CB at the start of track, cascoded because H rides above VDD at the start of hold
 XMNHC H VDD HC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNH HC CKL CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* pull H up from VDD in hold, so XMGD opens at any input without the kick
+* An nfet stops at VDD less its threshold and never clamps the kick above that, and
+* with H near VDD XMPS is off once CB has fallen.
+XMNHU VDD CKB H VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * gate discharge into the bottom plate, which XMNB then takes to VSS
 * G - CB never exceeds the stored boost, so no device here sees more than VDD.
-XMGD G H CB CB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGD G H CB CB sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends hawtrak_bootstrap

@@ -209,3 +209,95 @@ def test_inverter_run(tmp_path):
     assert found["oxide_margin_mv"] == pytest.approx((supply - oxide) * 1000, abs=0.01)
     assert found["junction_margin_mv"] == pytest.approx((2 * supply - reverse) * 1000, abs=0.01)
     assert found["forward_bias_mv"] == pytest.approx(forward * 1000, abs=0.01)
+
+
+# Runs named by the deck, binary raw files and states
+STATE_POINTS = 60
+
+
+def write_binary(path, volts, points):
+    names = ["time", *(f"v({node})" for node in volts)]
+    lines = ["Title: stress testbench", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    columns = np.column_stack([np.arange(points) * 1e-9, *volts.values()]).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + columns.tobytes())
+
+
+def state_background():
+    """Ramp for 2 points, then a 10-point clock period; parked to 10, overload at 20, PD high from 30 to 45."""
+    index = np.arange(STATE_POINTS)
+    vdd = np.where(index < 2, 0.9 * index, 1.8)
+    p1 = np.where((index >= 2) & (index % 10 >= 2) & (index % 10 <= 4), 1.8, 0.0)
+    p2 = np.where((index >= 2) & (index % 10 >= 6) & (index % 10 <= 8), 1.8, 0.0)
+    rdy = np.where((index >= 10) & ((index < 30) | (index >= 57)), 1.8, 0.0)
+    pd = np.where((index >= 30) & (index < 45), 1.8, 0.0)
+    inps = np.where((index >= 20) & (index < 22), 1.8, vdd / 2)
+    return {"vdd": vdd, "in": vdd / 2, "out": vdd / 2, "p1": p1, "p2": p2, "xdut.mid": vdd / 2, "xdut.nw": vdd.copy(),
+            "xdut.well": vdd.copy(), "rdy": rdy, "pd": pd, "inps": inps, "inns": vdd / 2, "vcm": vdd / 2}
+
+
+def state_bench(folder, first, second):
+    shutil.copy(CASES / "states.sp", folder / "run.sp")
+    shutil.copy(CASES / "cells.spice", folder / "cells.spice")
+    write_binary(folder / "first.raw", first, STATE_POINTS)
+    write_binary(folder / "second.raw", second, STATE_POINTS)
+    return folder
+
+
+def state_line(done, state, title):
+    match = re.search(rf"(?m)^stress_post: {state}, worst {title} of every run (.*)$", done.stdout)
+    assert match, done.stdout
+    return match.group(1)
+
+
+# Name the worst device of each state, and the run that holds it, in both orders
+@pytest.mark.parametrize("first, second, run_name", [(2.3, 2.1, "first"), (2.1, 2.3, "second")])
+def test_state_worst(tmp_path, first, second, run_name):
+    runs = [state_background(), state_background()]
+    runs[0]["in"][42], runs[1]["in"][42] = 1.8 - first, 1.8 - second
+    runs[0]["xdut.mid"][25] = -0.2
+    runs[1]["p2"][15] = 2.0
+    done = run(state_bench(tmp_path, *runs))
+
+    found = figures(done)
+    worst = max(first, second)
+    assert found["oxide_margin_mv"] == pytest.approx(1800 - worst * 1000, abs=1e-3)
+    assert found["oxide_margin_power_down_mv"] == pytest.approx(1800 - worst * 1000, abs=1e-3)
+    assert found["oxide_margin_running_mv"] == pytest.approx(-200, abs=1e-3)
+    assert found["forward_bias_operation_mv"] == pytest.approx(200, abs=1e-3)
+    assert state_line(done, "power-down", "oxide stress").startswith(f"{worst * 1000:.1f} mV across g-s of xdut.xmp1 at 4.2e-08 s")
+    assert f"stress_post: {run_name}: state power-down, worst oxide stress {worst * 1000:.1f} mV across g-s of xdut.xmp1" in done.stdout
+    assert state_line(done, "overload", "forward bias").startswith("200.0 mV across d-b of xdut.xmn1 at 2.5e-08 s")
+    assert state_line(done, "running", "oxide stress").startswith("2000.0 mV across g-b of xdut.xmn2 at 1.5e-08 s")
+    assert "first: state mode change from 3e-08 s to 5.5e-08 s" in done.stdout
+    assert "first: state parked from 2e-09 s to 5.6e-08 s" in done.stdout
+
+
+# Fail when a state never occurs, or a run's raw file is missing
+def test_state_missing(tmp_path):
+    runs = [state_background(), state_background()]
+    for volts in runs:
+        volts["pd"][:] = 0.0
+    done = run(state_bench(tmp_path, *runs))
+    assert done.returncode != 0
+    assert "the power-down state holds no time point in any run" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_run_missing(tmp_path):
+    folder = state_bench(tmp_path, state_background(), state_background())
+    (folder / "second.raw").unlink()
+    done = run(folder)
+    assert done.returncode != 0
+    assert "second.raw does not exist" in done.stderr
+
+
+def test_binary_truncated(tmp_path):
+    folder = state_bench(tmp_path, state_background(), state_background())
+    raw = folder / "first.raw"
+    raw.write_bytes(raw.read_bytes()[:-8])
+    done = run(folder)
+    assert done.returncode != 0
+    assert "numbers, where 60 points" in done.stderr
