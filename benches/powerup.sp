@@ -23,7 +23,7 @@ RIN inns inn 500
 set num_threads=1
 
 echo "start: supply ramp from 0, every node uncharged"
-save v(outp) v(outn) v(vcm)
+save v(outp) v(outn) v(vcm) v(vdd) v(rdy) v(xdut.vbn) v(xdut.vtp)
 tran 20p 6.2u
 
 * held offset: the last sample more than 0.1 mV from the final one
@@ -60,7 +60,17 @@ while k <= nper
 end
 let cm_time_us = 1e6*(tcm - tramp)
 echo "common mode settled $&cm_time_us us after the ramp"
+* RDY: its rise after the ramp, and no point high while the bias or VTP is below half its level
+meas tran rdy_rise when v(rdy)=0.9 rise=1
+let rdy_time_us = 1e6*(rdy_rise - tramp)
+let vbn_final = v(xdut.vbn)[length(time)-1]
+let vtp_final = v(xdut.vtp)[length(time)-1]
+let early = (v(rdy) gt 0.5*v(vdd)) and ((v(xdut.vbn) lt 0.5*vbn_final) or (v(xdut.vtp) lt 0.5*vtp_final))
+let rdy_while_bias_off = mean(early)*length(early)
+echo "RDY rises $&rdy_time_us us after the ramp, high at $&rdy_while_bias_off points with the bias below half its level"
 echo "offset_time_us = $&offset_time_us"
+echo "rdy_time_us = $&rdy_time_us"
+echo "rdy_while_bias_off = $&rdy_while_bias_off"
 echo "cm_time_us = $&cm_time_us"
 .endc
 .end
