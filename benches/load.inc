@@ -16,4 +16,9 @@ RT2 trim2s trim2 1k
 RT3 trim3s trim3 1k
 RT4 trim4s trim4 1k
 
-XDUT vdd 0 vcm inp inn outp outn p1 p1e p2 trim0 trim1 trim2 trim3 trim4 hawtrak
+* power-down pin through 1 kohm, low unless pd_level is set
+.param pd_level=0
+EPD pds 0 vol='pd_level*v(vdd)'
+RPD pds pd 1k
+
+XDUT vdd 0 vcm inp inn outp outn p1 p1e p2 trim0 trim1 trim2 trim3 trim4 pd rdy hawtrak

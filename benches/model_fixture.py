@@ -74,10 +74,12 @@ def fixture_deck(header, netlist, top):
         "",
         "* CMFB capacitors preset to their refreshed level",
         ".ic v(xdut.cmc)={cmcic} v(outp)={vcm} v(outn)={vcm}",
-        "",
-        ".end",
-        "",
     ]
+
+    # preset the sequencer to its running state; a stand-in top has none
+    if "hawtrak_sequencer" in Path(top).read_text():
+        lines.append(f'.include "{BENCHES / "ready.inc"}"')
+    lines += ["", ".end", ""]
     return "\n".join(lines)
 
 

@@ -2,6 +2,7 @@ Hawtrak offset drift by mismatch contributor
 .include spice/hawtrak.spice
 .include benches/clocks.inc
 .include benches/load.inc
+.include benches/ready.inc
 .param fclk=20e6
 .param tclk=0
 .param cmcic=0.5

@@ -2,6 +2,7 @@ Hawtrak power at 20 MS/s
 .include spice/hawtrak.spice
 .include benches/clocks.inc
 .include benches/load.inc
+.include benches/ready.inc
 .param fclk=20e6
 .param tclk=0
 .param nwarm=4

@@ -2,6 +2,7 @@ Hawtrak settling: 1 V differential step at the end of hold
 .include spice/hawtrak.spice
 .include benches/clocks.inc
 .include benches/load.inc
+.include benches/ready.inc
 .param fclk=20e6
 .param tclk=0
 .param nwarm=4

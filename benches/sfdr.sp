@@ -2,6 +2,7 @@ Hawtrak SFDR: coherent tone at 63/128 of fs, 128 held samples
 .include spice/hawtrak.spice
 .include benches/clocks.inc
 .include benches/load.inc
+.include benches/ready.inc
 .param fclk=20e6
 .param tclk=0
 .param nwarm=4

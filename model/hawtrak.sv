@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module hawtrak #(
-  parameter string PARAMS_PLUSARG = "params"
+  parameter string PARAMS_PLUSARG = "params",
+  parameter int READY_EDGES = 4
 ) (
   input  real  VDD,
   input  real  VSS,
@@ -19,11 +20,14 @@ module hawtrak #(
   input  logic TRIM1,
   input  logic TRIM2,
   input  logic TRIM3,
-  input  logic TRIM4
+  input  logic TRIM4,
+  input  logic PD,
+  output logic RDY
 );
 
   localparam real STEP_NS = 0.05;
   localparam int NAMES = 8;
+  localparam real SUPPLY_GOOD_V = 1.6;
 
   real offset_mid_v, trim_step_v, gain, delay_s, slew_v_per_s, tau_s, ota_noise_v, ktc_noise_v;
 
@@ -35,6 +39,8 @@ module hawtrak #(
   real hold_start_ns = 0.0;
   real held_v = 0.0;
   logic [4:0] code;
+  int edges = 0;
+  logic parked;
 
   // Noise source
 
@@ -203,17 +209,38 @@ module hawtrak #(
     else held_v = target_v - start_v * $exp(-(moving_s - slew_end_s) / tau_s);
   endtask
 
+  // Ready sequence
+  // RDY rises at the READY_EDGES-th P1 rising edge with the supply good and PD low,
+  // and falls at once when either fails. While parked the outputs sit at VCM.
+  function automatic bit powered();
+    return VDD - VSS >= SUPPLY_GOOD_V && PD === 1'b0;
+  endfunction
+
+  always @(VDD, VSS, PD)
+    if (!powered()) edges = 0;
+
+  always @(posedge P1)
+    if (powered() && edges < READY_EDGES) edges++;
+
+  // The supply and PD are spelt out here, since an assign does not see inside a function.
+  assign RDY = (VDD - VSS >= SUPPLY_GOOD_V && PD === 1'b0 && edges >= READY_EDGES) ? 1'b1 : 1'b0;
+  assign parked = !RDY;
+
+  always @(posedge parked) held_v = 0.0;
+
   // Sample at the end of P1E
-  always @(negedge P1E) begin
-    sample_v = INP - INN;
-    if (noise_on) sample_v += gaussian(ktc_noise_v);
-  end
+  always @(negedge P1E)
+    if (!parked) begin
+      sample_v = INP - INN;
+      if (noise_on) sample_v += gaussian(ktc_noise_v);
+    end
 
   // Reset in track
   always @(posedge P1) held_v = 0.0;
 
   // Hold from the rising edge of P2
   always @(posedge P2) begin : hold
+    if (parked) disable hold;
     hold_start_ns = $realtime;
     target_v = gain * (sample_v + trim_offset());
     if (noise_on) target_v += gaussian(ota_noise_v);
@@ -221,7 +248,7 @@ module hawtrak #(
 
     // Step the settling residual by a constant factor, because a call per step is slow in vvp.
     moving_s = -delay_s;
-    while (P2 === 1'b1 && P1 !== 1'b1) begin
+    while (P2 === 1'b1 && P1 !== 1'b1 && !parked) begin
       if (moving_s <= 0.0) held_v = 0.0;
       else if (moving_s <= slew_end_s) held_v = sign * slew_v_per_s * moving_s;
       else begin
@@ -237,7 +264,7 @@ module hawtrak #(
 
   // Keep the value reached at the end of P2
   always @(negedge P2)
-    if (P1 !== 1'b1) exact_hold(($realtime - hold_start_ns) * 1e-9);
+    if (P1 !== 1'b1 && !parked) exact_hold(($realtime - hold_start_ns) * 1e-9);
 
   assign OUTP = VCM + 0.5 * held_v;
   assign OUTN = VCM - 0.5 * held_v;

@@ -14,10 +14,14 @@ module record_tb;
   string path;
   integer file, periods, code, period, count;
 
-  hawtrak dut (
+  logic ready;
+
+  // ready from t = 0, so the record starts with its first period
+  hawtrak #(.READY_EDGES(0)) dut (
     .VDD(vdd), .VSS(vss), .VCM(vcm), .INP(inp), .INN(inn), .OUTP(outp), .OUTN(outn),
     .P1(p1), .P1E(p1e), .P2(p2),
-    .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]), .TRIM4(trim[4])
+    .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]), .TRIM4(trim[4]),
+    .PD(1'b0), .RDY(ready)
   );
 
   initial begin

@@ -1,5 +1,5 @@
 * Hawtrak fully differential OTA
-.subckt hawtrak_ota VIP VIN OUTP OUTN CMC TRP TRN VBN VBP VBCN VBCP VBCM Q1 VDD VSS
+.subckt hawtrak_ota VIP VIN OUTP OUTN CMC TRP TRN VBN VBP VBCN VBCP VBCM Q1 HALT HALTB VDD VSS
 
 * input pair, W*L = 60 um^2 for offset, lvt for tail headroom at VTP
 XM1A TRP VIP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
@@ -53,6 +53,15 @@ XM13B OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.1 as=13.1 pd=90.6 
 * The OTA is open loop in track with its inputs both at VTP, so stage 1 would
 * rail on its own offset and stage 2 would overpower the output reset switch.
 XMXR X1A Q1 X1B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* halt until the bias runs, and in power-down
+* Stage 1 outputs go to VSS and VBCM to VDD, so stage 2, its loads and the replica
+* are off and the park hold on the outputs does not fight them. VBCM would
+* otherwise fall to ground with the bias off and turn every load fully on.
+XMHA X1A HALT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHB X1B HALT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHC VBCM HALTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHR R HALTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Miller compensation with nulling resistors
 XRZA X1A ZA sky130_fd_pr__res_generic_po w=1 l=5

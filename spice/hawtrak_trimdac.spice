@@ -1,5 +1,5 @@
 * Hawtrak offset trim DAC
-.subckt hawtrak_trimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VCM VBT TRP TRN VDD VSS
+.subckt hawtrak_trimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VCM VBT TRP TRN PDB VDD VSS
 
 * reference loop: VCM across RU sets the reference current; 1 pF on GR sets its dominant pole
 XMA1 DA RT AT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -9,6 +9,11 @@ XMA4 GR DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMAT AT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRU RT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29
 XCGR GR VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* power-down: the bias takes VBT to VSS, so the amplifier has no tail and its loads
+* and the units are switched off here
+XMDG GR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDA DA PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference branch, 16 units
 * Every unit is an lvt pfet, so GR sits near 0.6 V at ss_cold and 1.7 V and XMA2

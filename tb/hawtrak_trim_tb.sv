@@ -29,6 +29,9 @@ module hawtrak_trim_tb;
   real INP = MID_SUPPLY_V;
   real INN = MID_SUPPLY_V;
   real OUTP, OUTN;
+  logic PD = 1'b0;
+  logic RDY;
+  int ready_edges = 0;
 
   real offset_mid_v, trim_step_v, gain;
   real held_v;
@@ -47,7 +50,8 @@ module hawtrak_trim_tb;
   hawtrak macro (
     .VDD(VDD), .VSS(VSS), .VCM(VCM), .INP(INP), .INN(INN), .OUTP(OUTP), .OUTN(OUTN),
     .P1(P1), .P1E(P1E), .P2(P2),
-    .TRIM0(TRIM0), .TRIM1(TRIM1), .TRIM2(TRIM2), .TRIM3(TRIM3), .TRIM4(TRIM4)
+    .TRIM0(TRIM0), .TRIM1(TRIM1), .TRIM2(TRIM2), .TRIM3(TRIM3), .TRIM4(TRIM4),
+    .PD(PD), .RDY(RDY)
   );
 
   function automatic logic [4:0] trim_code();
@@ -75,6 +79,9 @@ module hawtrak_trim_tb;
       #0.5;
     end
   end
+
+  // Count the P1 rising edges until the macro is ready
+  always @(posedge P1) if (RDY !== 1'b1) ready_edges++;
 
   // Catch output changes between transfers
   always @(TRIM0, TRIM1, TRIM2, TRIM3, TRIM4)
@@ -175,6 +182,16 @@ module hawtrak_trim_tb;
     #(SCLK_PERIOD_NS / 2);
     expect_code(RESET_CODE, "after reset");
     previous_code = RESET_CODE;
+
+    // Wait for the macro, which holds VCM until it is ready
+    fork
+      wait (RDY === 1'b1);
+      #(10 * CLOCK_PERIOD_NS);
+    join_any
+    disable fork;
+    if (RDY !== 1'b1) fail("RDY still low ten periods after the start");
+    else if (ready_edges != 4) fail($sformatf("RDY rose after %0d P1 edges, expected 4", ready_edges));
+    $display("macro ready after %0d P1 edges", ready_edges);
     check_hold(previous_code, previous_code, previous_v);
     $display("reset code %b, held offset %.4f mV", trim_code(), previous_v * 1e3);
 

@@ -171,3 +171,35 @@ def test_params_fail(bench, case, message):
     assert "hawtrak model: " in done.stdout + done.stderr
     assert message in done.stdout + done.stderr
     assert "held" not in done.stdout
+
+
+
+# Check the ready sequence: four P1 edges after the supply, parked at VCM, PD at once
+def test_ready_sequence(tmp_path):
+    binary = tmp_path / "ready.vvp"
+    print("compiling hawtrak.sv with ready_tb.sv", flush=True)
+    done = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(CASES / "ready_tb.sv")],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert done.returncode == 0, done.stdout + done.stderr
+    params = read_params(CASES / "exact.params")
+    done = simulate(binary, CASES / "exact.params")
+    values = held(done)
+    changes = [(int(level), int(edge), float(moment))
+               for level, edge, moment in re.findall(r"(?m)^ready (\d) edge (\d+) at (\S+)$", done.stdout)]
+    print("RDY changes:", changes, flush=True)
+
+    # Supply good at 62.5 ns: RDY rises at the fourth P1 edge after it (the fifth edge, 250 ns),
+    # falls as PD rises at 362.5 ns, and rises again four edges after PD falls at 412.5 ns.
+    assert changes == [(0, 0, 0.0), (1, 5, 250.0), (0, 7, 362.5), (1, 12, 600.0)]
+
+    # Parked periods hold VCM, running periods hold the input.
+    target = params["gain"] * (0.2 + offset(params, 16))
+    expected = hold_value(params, target, (READ_NS - HOLD_START_NS) * 1e-9)
+    assert len(values) == 12
+    for period, value in enumerate(values):
+        if period in (5, 6):
+            assert value == pytest.approx(expected, abs=1e-12), period
+        else:
+            assert value == 0.0, period

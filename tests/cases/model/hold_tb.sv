@@ -12,10 +12,14 @@ module hold_tb;
   real vin = 0.0, late = 0.0, probe_ns = -1.0;
   integer periods = 2, code = 16, period;
 
-  hawtrak dut (
+  logic ready;
+
+  // ready from t = 0, as a deck that starts from an operating point
+  hawtrak #(.READY_EDGES(0)) dut (
     .VDD(vdd), .VSS(vss), .VCM(vcm), .INP(inp), .INN(inn), .OUTP(outp), .OUTN(outn),
     .P1(p1), .P1E(p1e), .P2(p2),
-    .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]), .TRIM4(trim[4])
+    .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]), .TRIM4(trim[4]),
+    .PD(1'b0), .RDY(ready)
   );
 
   task automatic drive(input real volts);

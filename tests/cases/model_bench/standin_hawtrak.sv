@@ -1,9 +1,13 @@
 // Hawtrak stand-in: ideal sample and hold
-module hawtrak (
+module hawtrak #(
+  parameter int READY_EDGES = 4
+) (
   input real VDD, VSS, VCM, INP, INN,
   output real OUTP, OUTN,
-  input logic P1, P1E, P2, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4
+  input logic P1, P1E, P2, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, PD,
+  output logic RDY
 );
+  assign RDY = 1'b1;
   real sample = 0.0;
   real held = 0.0;
   string params;

@@ -5,7 +5,7 @@
 * 13. The loads are poly resistors of two kinds with different temperature
 * coefficients, which makes the offset at every code move with temperature.
 * Inputs, clocks and VCM are left unconnected inside.
-.subckt hawtrak VDD VSS VCM INP INN OUTP OUTN P1 P1E P2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt hawtrak VDD VSS VCM INP INN OUTP OUTN P1 P1E P2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD RDY
 
 * loads
 XRP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.5 l=0.5
@@ -26,4 +26,7 @@ XRB2 VBCM VSS VSS sky130_fd_pr__res_high_po w=1 l=20
 
 * fixed sink
 XMF OUTN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ready at once, PD left unconnected
+RRDY VDD RDY 10k
 .ends hawtrak
