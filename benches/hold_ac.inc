@@ -31,7 +31,7 @@ RIN vcm inn 500
 VDDH vddh 0 {hon*vdd}
 VCMH vcmh 0 {hon*vcm}
 XB_BIAS vbn vbp vbcn vbcp vbt vtp 0 vddh vddh 0 hawtrak_bias
-XB_TRIM 0 0 0 0 vddh vcmh vbt trp trn vddh vddh 0 hawtrak_trimdac
+XB_TRIM 0 0 0 0 vddh vcmh vbt trp trn rtb vddh vddh 0 hawtrak_trimdac
 XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 0 vddh vddh 0 hawtrak_ota
 XB_CMFB yp yn vcmh vbcm cmc 0 vddh vddh 0 vddh 0 hawtrak_cmfb
 XB_SAMP vcmh vcmh bp bn tp tn vddh vddh 0 hawtrak_sampler
@@ -62,7 +62,7 @@ ETNDC tndc 0 vol='hon*tn_dc - dclaw*(v(bp) - v(bn) - out_dm)/2'
 ECMCDC cmcdc 0 vol='hon*v(vbcm) + dclaw*((v(yp) + v(yn))/2 - v(vcmh)) + cmc_shift'
 
 * trim reference loop on its own: VCM to RT is its closed-loop response
-XR_TRIM 0 0 0 0 vddh vcmr vbt trpr trpr vddh vddh 0 hawtrak_trimdac
+XR_TRIM 0 0 0 0 vddh vcmr vbt trpr trpr rtr vddh vddh 0 hawtrak_trimdac
 VCMR vcmr 0 DC {hon*vcm} AC 1
 VTRPR trpr 0 {hon*0.5}
 

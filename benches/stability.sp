@@ -11,7 +11,7 @@ echo "op_error_mv = $&op_error_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 
 * trim reference node against VCM, which holds only while the reference loop has gain
-let ref_error_mv = 1000*abs(v(xr_trim.rt) - v(vcmr))
+let ref_error_mv = 1000*abs(v(rtr) - v(vcmr))
 echo "ref_error_mv = $&ref_error_mv"
 
 * differential loop: voltage then current injection
@@ -97,7 +97,7 @@ echo "stage 1 common-mode loop: unity gain at $&fu_s1cm_mhz MHz, $&s1cm_gain_db 
 echo "pm_s1cm_deg = $&pm_s1cm_deg"
 
 * reference loop margin from its closed-loop peaking, taken as a two-pole loop
-let href = mag(v(xr_trim.rt))/mag(v(vcmr))
+let href = mag(v(rtr))/mag(v(vcmr))
 let peak = vecmax(href)/href[0]
 if peak > 1.0001
   let zeta = sqrt((1 - sqrt(1 - 1/(peak*peak)))/2)

@@ -21,6 +21,11 @@ XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends hawtrak_sequencer_nor
 
+.subckt hawtrak_sequencer_slow A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends hawtrak_sequencer_slow
+
 .subckt hawtrak_sequencer_nor3 A B C Y VDD VSS
 XMPC MIDC C VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 XMPB MIDB B MIDC VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
@@ -58,7 +63,7 @@ XMT4P SLAVEFB CLK SLAVE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XQB Q QB VDD VSS hawtrak_sequencer_inverter
 .ends hawtrak_sequencer_flop
 
-.subckt hawtrak_sequencer PD P1 P1E P2 VBP VTP VCM OUTP OUTN BOTP BOTN VBCM CMC P1S P1R P1EI P2I PDI PDB HALT HALTB RDY VDD VSS
+.subckt hawtrak_sequencer PD P1 P1E P2 VBP VTP RT VCM OUTP OUTN BOTP BOTN VBCM CMC P1S P1R P1EI P2I PDI PDB HALT HALTB RDY VDD VSS
 
 * buffer the power-down pin
 XPDB PD PDB VDD VSS hawtrak_sequencer_inverter wn=0.42 wp=0.84
@@ -83,10 +88,20 @@ XMVS VTP_SENSE PDI VTP_MIRROR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 XMVL VTP_SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMVN VTP_SENSE VTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XVTPOK VTP_SENSE VTP_OK VDD VSS hawtrak_sequencer_inverter
-XVTPLOW VTP_OK VTP_LOW VDD VSS hawtrak_sequencer_inverter
 
-* combine both with PD and halt the OTA until they hold
-XENABLE CURRENT_LOW VTP_LOW PDI ENABLE VDD VSS hawtrak_sequencer_nor3
+* sense the trim reference RT against about 0.6 V
+* RT sits at VCM once the reference loop runs, about 1 us after the core at tt,
+* because GR slews down from VDD. A wide lvt nfet keeps the trip near its
+* threshold, well under VCM at ss_cold.
+XMRM RT_MIRROR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS RT_SENSE PDI RT_MIRROR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRL RT_SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRN RT_SENSE RT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRTOK RT_SENSE RT_OK VDD VSS hawtrak_sequencer_inverter
+XREFLOW VTP_OK RT_OK REFERENCE_LOW VDD VSS hawtrak_sequencer_nand
+
+* combine them with PD and halt the OTA until they hold
+XENABLE CURRENT_LOW REFERENCE_LOW PDI ENABLE VDD VSS hawtrak_sequencer_nor3
 XHALT ENABLE HALT VDD VSS hawtrak_sequencer_inverter wn=0.84 wp=1.68
 XHALTB HALT HALTB VDD VSS hawtrak_sequencer_inverter wn=0.84 wp=1.68
 
@@ -106,23 +121,32 @@ XCOUNT3 COUNT3B COUNT2B ENABLE COUNT3 COUNT3B VDD VSS hawtrak_sequencer_flop
 * drive the ready pin and park
 XRDY COUNT3B RDY VDD VSS hawtrak_sequencer_inverter wn=1 wp=2
 XRUN PDI COUNT3B RUN VDD VSS hawtrak_sequencer_nor wn=0.84 wp=3.36
-XPARK RUN PARK VDD VSS hawtrak_sequencer_inverter wn=0.84 wp=1.68
+
+* stretch RUN's fall by about 2 ns for the resets, the top plates and the holds
+* At park entry the input and flip switches open on RUN first, and only then do
+* the top plates go to VTP and the holds close. At release all move together.
+XDELAY1 RUN RUN_DELAY1 VDD VSS hawtrak_sequencer_slow
+XDELAY2 RUN_DELAY1 RUN_DELAY VDD VSS hawtrak_sequencer_slow
+XCDELAY1 RUN_DELAY1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCDELAY2 RUN_DELAY VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XPARK RUN RUN_DELAY PARK VDD VSS hawtrak_sequencer_nor wn=1.68 wp=3.36
+XRUNL PARK RUNL VDD VSS hawtrak_sequencer_inverter wn=1.68 wp=3.36
 
 * gate the phases, each one NAND and one inverter or NOR deep
 * RUN rises a few gate delays after a P1 rising edge, while P1 and P1E are high
 * and P2 is low, so P1S rises once and the other three do not move.
 XP1SB P1 RUN P1SB VDD VSS hawtrak_sequencer_nand wn=1.68 wp=1.68
 XP1S P1SB P1S VDD VSS hawtrak_sequencer_inverter wn=1 wp=2
-XP1R P1B RUN P1R VDD VSS hawtrak_sequencer_nand wn=1.68 wp=1.68
-XP1EI P1EB RUN P1EI VDD VSS hawtrak_sequencer_nand wn=1.68 wp=1.68
+XP1R P1B RUNL P1R VDD VSS hawtrak_sequencer_nand wn=1.68 wp=1.68
+XP1EI P1EB RUNL P1EI VDD VSS hawtrak_sequencer_nand wn=1.68 wp=1.68
 XP2B P2 RUN P2B VDD VSS hawtrak_sequencer_nand wn=1.68 wp=1.68
 XP2I P2B P2I VDD VSS hawtrak_sequencer_inverter wn=1 wp=2
 
 * hold the outputs at VCM, lvt transmission gates as in the output reset
 XMOPN OUTP PARK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOPP OUTP RUN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOPP OUTP RUNL VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMONN OUTN PARK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMONP OUTN RUN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMONP OUTN RUNL VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold the bottom plates at VCM
 * The input and flip switches are open in park, and VTP, with the top plates on it,
@@ -130,19 +154,23 @@ XMONP OUTN RUN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 * not follow it below VSS, and every Cs starts its first track at the charge of a
 * zero input.
 XMBPN BOTP PARK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBPP BOTP RUN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBPP BOTP RUNL VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBNN BOTN PARK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBNP BOTN RUN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBNP BOTN RUNL VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold CMC at VBCM
 * VBCM runs from its working level up to VDD while the OTA is halted, so the hold
 * is a full transmission gate. Plain devices keep the leakage onto CMC low in hold.
+* XMCMS, gate on VSS, stands between CMC and the pfet's drain, because CMC can fall
+* below VSS in an overload while RUNL holds that pfet's gate at VDD.
 XMCMN CMC PARK VBCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMCMP CMC RUN VBCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMCMS CMC VSS CMCH VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMCMP CMCH RUNL VBCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wire loads (estimate)
 CWPARK PARK VSS 10f
 CWRUN RUN VSS 10f
+CWRUNL RUNL VSS 10f
 CWHALT HALT VSS 10f
 CWHALTB HALTB VSS 10f
 .ends hawtrak_sequencer

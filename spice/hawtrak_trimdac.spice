@@ -1,5 +1,5 @@
 * Hawtrak offset trim DAC
-.subckt hawtrak_trimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VCM VBT TRP TRN PDB VDD VSS
+.subckt hawtrak_trimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VCM VBT TRP TRN RT PDB VDD VSS
 
 * reference loop: VCM across RU sets the reference current; 1 pF on GR sets its dominant pole
 XMA1 DA RT AT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
