@@ -16,9 +16,10 @@ RT2 trim2s trim2 1k
 RT3 trim3s trim3 1k
 RT4 trim4s trim4 1k
 
-* power-down pin through 1 kohm, low unless pd_level is set
-.param pd_level=0
-EPD pds 0 vol='pd_level*v(vdd)'
+* power-down pin through 1 kohm, high with pd_level or from pd_rise to pd_fall
+.param pd_level=0 pd_rise=1 pd_fall=2
+VPDW pdw 0 PWL(0 0 {pd_rise+1p} 0 {pd_rise+101p} 1 {pd_fall} 1 {pd_fall+100p} 0)
+EPD pds 0 vol='max(pd_level, v(pdw))*v(vdd)'
 RPD pds pd 1k
 
 XDUT vdd 0 vcm inp inn outp outn p1 p1e p2 trim0 trim1 trim2 trim3 trim4 pd rdy hawtrak
