@@ -73,7 +73,7 @@ set filetype=binary
 save all
 run
 write bootstrap.raw
-rusage totaltime
+rusage time
 
 * each switch on while its gate is 0.4 V above the lower channel terminal
 let lowip = (v(inp) + v(botp) - abs(v(inp) - v(botp)))/2

@@ -16,11 +16,13 @@ XCBL CB VSS sky130_fd_pr__cap_mim_m3_1 w={bside} l={bside}
 * tied to CT by XMPH, can follow it down. XMNBD holds CB firmly through the start of
 * track, when the kick on H would otherwise pull CB and G below ground.
 XMPT CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMNBD CB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * local clocks: CKL is CKB inverted, CKD is CKB delayed by about 0.5 ns on both edges
-XMKN CKL CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* XMKN is wide so that CKL turns XMNH off before CB starts to fall at the start of hold.
+* Otherwise H falls with CB and drags the weakly held KB below ground.
+XMKN CKL CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKP CKL CKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XCL CKL VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XMDN CKD CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -34,18 +36,20 @@ XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as=
 
 * H steps with CKB through the kick capacitor, so the boost path opens before G falls.
 * The kick is set between the boost less |Vtp| and the boost, so XMPS opens and H stays near CT.
-* KB rises fast and falls over about 2 ns through a long nfet, so at the start of
+* KB rises fast and falls over about 1 ns through a long nfet, so at the start of
 * track XMNH holds H near CB instead of letting the kick pull it below ground.
+* At l = 4 the nfet's channel charge kicked KB above VDD as CKL rose.
 XCK H KB sky130_fd_pr__cap_mim_m3_1 w={kside} l={kside}
 XMKBP KB CKL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKBN KB CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKBN KB CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * H follows IN in track and CT in hold
 * XMNHG returns to IN, not CB: at the start of hold CB falls at once, and through XMNHG
 * it drained the kick on H, so XMPS stayed on and the switch latched half on.
-* It is long so that XMNHU wins against it at the start of hold.
-XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* It is long so that XMNHU wins against it at the start of hold, but not longer than 1 um,
+* because with IN above VDD less a threshold it alone holds H up against the falling KB.
+XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pull H to CB at the start of track, cascoded because H rides above VDD at the start of hold
 XMNHC H VDD HC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
