@@ -11,7 +11,7 @@ Hawtrak device stress in every state: ramp, park, full scale, overloads, power-d
 * running run: clocks from t = 0, full scale from the ramp, overloads, then PD high and low
 .param tovl=1.8u
 .param tpdr={tovl+17*per+30n}
-.param tpdf={tpdr+617n}
+.param tpdf={tpdr+317n}
 .param trun={tpdf+1.5u}
 .param pd_rise={tpdr}
 .param pd_fall={tpdf}
@@ -81,7 +81,7 @@ set filetype=binary
 save all
 
 echo "run 1: clocks from t = 0, overloads from 1.8 us, PD raised and lowered while clocked"
-tran 20p $&trun
+tran 40p $&trun
 write stress_running.raw
 destroy all
 

@@ -13,7 +13,7 @@ XCBL CB VSS sky130_fd_pr__cap_mim_m3_1 w={bside} l={bside}
 
 * precharge in hold
 * XMNB is weak so that CB falls over about a nanosecond at the start of hold and H,
-* tied to CT by XMPH, can follow it down. XMNBD holds CB firmly through the start of
+* pulled by XMPH once G falls, can follow it down. XMNBD holds CB firmly through the start of
 * track, when the kick on H would otherwise pull CB and G below ground.
 XMPT CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMNB CB CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -40,8 +40,10 @@ XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as=
 * track XMNH holds H near CB instead of letting the kick pull it below ground.
 * At l = 4 the nfet's channel charge kicked KB above VDD as CKL rose.
 XCK H KB sky130_fd_pr__cap_mim_m3_1 w={kside} l={kside}
-XMKBP KB CKL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XCKB keeps KB inside the rails when H moves fast, so XMKBP is wide enough to charge it.
+XMKBP KB CKL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKBN KB CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCKB KB VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * H follows IN in track and CT in hold
 * XMNHG returns to IN, not CB: at the start of hold CB falls at once, and through XMNHG
@@ -49,11 +51,16 @@ XMKBN KB CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 * It is long so that XMNHU wins against it at the start of hold, but not longer than 1 um,
 * because with IN above VDD less a threshold it alone holds H up against the falling KB.
 XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPH H G CT CT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMPH pulls H from VDD, not CT: at the start of track it conducts until G rises,
+* and from CT it drained the boost into H and forward-biased XMPT's source.
+XMPH H G VDD CT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pull H to CB at the start of track, cascoded because H rides above VDD at the start of hold
 XMNHC H VDD HC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNH HC CKL CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold HC at VDD in hold, so XMNHC sees at most VDD while H rides near IN + VDD
+XMHCP HC CKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull H up from VDD in hold, so XMGD opens at any input without the kick
 * An nfet stops at VDD less its threshold and never clamps the kick above that, and
