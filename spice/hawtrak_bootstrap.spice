@@ -32,7 +32,8 @@ XCD CKD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * boost path in track; XMNI brings CB, the main switch's p-well, to IN early in track,
 * because CB still charging from the input at the sampling instant is a gain error
 XMPS G H CT CT sky130_fd_pr__pfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as={0.29*wbranch} pd={2*wbranch+0.58} ps={2*wbranch+0.58}
-XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch} l=0.15 ad={0.29*wbranch} as={0.29*wbranch} pd={2*wbranch+0.58} ps={2*wbranch+0.58}
+* XMNI is half the branch width, so CB does not outrun H at the start of track with IN near VDD.
+XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch/2} l=0.15 ad={0.145*wbranch} as={0.145*wbranch} pd={wbranch+0.58} ps={wbranch+0.58}
 
 * H steps with CKB through the kick capacitor, so the boost path opens before G falls.
 * The kick is set between the boost less |Vtp| and the boost, so XMPS opens and H stays near CT.
@@ -48,16 +49,17 @@ XCKB KB VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * H follows IN in track and CT in hold
 * XMNHG returns to IN, not CB: at the start of hold CB falls at once, and through XMNHG
 * it drained the kick on H, so XMPS stayed on and the switch latched half on.
-* It is long so that XMNHU wins against it at the start of hold, but not longer than 1 um,
-* because with IN above VDD less a threshold it alone holds H up against the falling KB.
-XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* It is weak so that XMNHU wins against it at the start of hold, but no weaker,
+* because with IN above VDD less a threshold it alone pulls H up behind CB in track.
+XMNHG H G IN CB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XMPH pulls H from VDD, not CT: at the start of track it conducts until G rises,
 * and from CT it drained the boost into H and forward-biased XMPT's source.
-XMPH H G VDD CT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPH H G VDD CT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pull H to CB at the start of track, cascoded because H rides above VDD at the start of hold
-XMNHC H VDD HC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNH HC CKL CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both are 2 um so that they win against XMPH, still on until G rises, at ss_hot.
+XMNHC H VDD HC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNH HC CKL CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold HC at VDD in hold, so XMNHC sees at most VDD while H rides near IN + VDD
 XMHCP HC CKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,7 +67,7 @@ XMHCP HC CKL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * pull H up from VDD in hold, so XMGD opens at any input without the kick
 * An nfet stops at VDD less its threshold and never clamps the kick above that, and
 * with H near VDD XMPS is off once CB has fallen.
-XMNHU VDD CKB H VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNHU VDD CKB H VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate discharge into the bottom plate, which XMNB then takes to VSS
 * G - CB never exceeds the stored boost, so no device here sees more than VDD.
