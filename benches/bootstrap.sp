@@ -25,7 +25,7 @@ RIN inns inn 500
 
 * blocks under test
 XSAMPLER inp inn botp botn topp topn ckb vdd 0 hawtrak_sampler
-XSWITCHES p1 p1e p2 ck ckb q1 q1b q2 q2b botp botn topp topn outp outn vtp vdd 0 hawtrak_switches
+XSWITCHES p1 p1 p1e p2 ck ckb q1 q1b q2 q2b botp botn topp topn outp outn vtp vdd 0 hawtrak_switches
 
 * hold amplifier: gain 300, 160 MHz unity gain, outputs through 100 ohm into the next stage
 GAMP 0 amp cur='1m*(v(topn)-v(topp))'

@@ -19,7 +19,7 @@ RIP inps inp 500
 RIN inns inn 500
 
 * clock buffers, top-plate and flip switches of the macro
-XSW p1 p1e p2 ck ckb q1 q1b q2 q2b botp botn topp topn outp outn vtp vdd 0 hawtrak_switches
+XSW p1 p1 p1e p2 ck ckb q1 q1b q2 q2b botp botn topp topn outp outn vtp vdd 0 hawtrak_switches
 XDUT inp inn botp botn topp topn ckb vdd 0 hawtrak_sampler
 
 * hold amplifier in the OTA's place, so each track starts from a held sample as in the macro:

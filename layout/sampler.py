@@ -7,33 +7,37 @@ import gdstk
 
 # Bootstrap devices as in spice/hawtrak_bootstrap.spice (wmain=12, wbranch=3, cside=10, kside=5.5, bside=10)
 # name, type, w, l, fingers, d, g, s, b, well
+# XMNHU is drawn with H as its drain, so H gets the one inner diffusion of its two fingers.
 BOOTSTRAP = [
     ("XMS", "nfet", 12.0, 0.15, 4, "OUT", "G", "IN", "CB", "CB"),
     ("XMNI", "nfet", 3.0, 0.15, 1, "CB", "G", "IN", "CB", "CB"),
-    ("XMNHG", "nfet", 0.42, 0.5, 1, "H", "G", "IN", "CB", "CB"),
-    ("XMGD", "nfet", 1.0, 0.15, 1, "G", "H", "CB", "CB", "CB"),
+    ("XMNHG", "nfet", 0.42, 2.0, 1, "H", "G", "IN", "CB", "CB"),
+    ("XMGD", "nfet", 2.0, 0.15, 1, "G", "H", "CB", "CB", "CB"),
     ("XMPT", "pfet", 1.5, 0.15, 1, "CT", "G", "VDD", "CT", "CT"),
     ("XMPS", "pfet", 3.0, 0.15, 1, "G", "H", "CT", "CT", "CT"),
     ("XMPH", "pfet", 1.26, 0.15, 1, "H", "G", "CT", "CT", "CT"),
+    ("XMKBP", "pfet", 1.0, 0.15, 1, "KB", "CKL", "VDD", "VDD", "VDD"),
     ("XMKP", "pfet", 1.68, 0.15, 1, "CKL", "CKB", "VDD", "VDD", "VDD"),
     ("XMDP", "pfet", 0.42, 0.5, 1, "CKD", "CKL", "VDD", "VDD", "VDD"),
+    ("XMNHU", "nfet_lvt", 4.0, 0.15, 2, "H", "CKB", "VDD", "VSS", "sub"),
+    ("XMNHC", "nfet", 1.0, 0.15, 1, "H", "VDD", "HC", "VSS", "sub"),
+    ("XMNH", "nfet", 1.0, 0.15, 1, "HC", "CKL", "CB", "VSS", "sub"),
+    ("XMKBN", "nfet", 0.42, 4.0, 1, "KB", "CKL", "VSS", "VSS", "kick"),
     ("XMNB", "nfet", 0.84, 0.15, 1, "CB", "CKB", "VSS", "VSS", "sub"),
     ("XMNBD", "nfet", 4.0, 0.15, 2, "CB", "CKD", "VSS", "VSS", "sub"),
     ("XMKN", "nfet", 0.84, 0.15, 1, "CKL", "CKB", "VSS", "VSS", "sub"),
     ("XMDN", "nfet", 0.42, 0.5, 1, "CKD", "CKL", "VSS", "VSS", "sub"),
-    ("XMNHC", "nfet", 1.0, 0.15, 1, "H", "VDD", "HC", "VSS", "sub"),
-    ("XMNH", "nfet", 1.0, 0.15, 1, "HC", "CKL", "CB", "VSS", "sub"),
 ]
 
-# Bootstrap capacitors: name, side, capm (top) net, met3 (bottom) net
-CAPACITORS = [("XCB", 10.0, "CT", "CB"), ("XCBL", 10.0, "CB", "VSS"), ("XCK", 5.5, "H", "KB"),
-              ("XCL", 2.5, "CKL", "VSS"), ("XCD", 5.0, "CKD", "VSS")]
+# Bootstrap capacitors: name, side, capm (top) net, met3 (bottom) net; the kick capacitor
+# comes last, next to the n-well devices on H
+CAPACITORS = [("XCB", 10.0, "CT", "CB"), ("XCBL", 10.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
+              ("XCD", 5.0, "CKD", "VSS"), ("XCK", 5.5, "H", "KB")]
 
-# Kick resistor (res_high_po, body on the substrate): name, w, l, left and right head nets
-RESISTOR = ("XRK", 0.35, 2.0, "CKB", "KB")
-
-# Wells: kind and tap net; p-wells in the deep n-well are isolated, the deep n-well sits on VDD
-WELLS = {"CB": ("dnw", "CB"), "CT": ("nw", "CT"), "VDD": ("nw", "VDD"), "sub": ("sub", "VSS")}
+# Wells: kind and tap net; p-wells in the deep n-well are isolated, the deep n-well sits on VDD.
+# Devices in "kick" sit in their own tap ring under the capacitor that their drain drives.
+WELLS = {"CB": ("dnw", "CB"), "CT": ("nw", "CT"), "VDD": ("nw", "VDD"), "sub": ("sub", "VSS"),
+         "kick": ("cap", "VSS")}
 DEEP_NWELL_NET = "VDD"
 
 # Sampling capacitor units
@@ -46,7 +50,7 @@ LAYER = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "polyres": (66, 13), "rpm": (86, 20), "lvtn": (125, 44),
+    "npc": (95, 20), "lvtn": (125, 44),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
         "met4": (71, 5), "met5": (72, 5)}
@@ -207,29 +211,6 @@ def mim(pen, x, y, side, direction, offset=0.0):
     return tab
 
 
-# Horizontal res_high_po centred at (x, y); heads and implants as in the kit's own cell,
-# so the resistor marker (66/13) spans l exactly
-def resistor(pen, x, y, w, l, left, right):
-    head = 2.08
-    x0, x1 = x - l / 2 - head, x + l / 2 + head
-    pen.rect("poly", x0, y - w / 2, x1, y + w / 2)
-    pen.rect("polyres", x - l / 2, y - w / 2, x + l / 2, y + w / 2)
-    pen.rect("psdm", x0 - 0.11, y - 0.285, x1 + 0.11, y + 0.285)
-    pen.rect("npc", x0 - 0.095, y - 0.27, x1 + 0.095, y + 0.27)
-    pen.rect("rpm", x0 - 0.2, y - 0.635, x1 + 0.2, y + 0.635)
-
-    # Contact each head with one long licon
-    pins = []
-    for net, sign in ((left, -1), (right, 1)):
-        inner, end = x + sign * l / 2, x + sign * (l / 2 + 2.0)
-        pen.rect("licon", inner, y - 0.095, end, y + 0.095)
-        pen.rect("li", inner - sign * 0.08, y - 0.175, end + sign * 0.08, y + 0.175)
-        pen.cuts("mcon", min(inner, end), y - 0.085, max(inner, end), y + 0.085, 0.17, 0.19)
-        pen.rect("met1", inner - sign * 0.055, y - 0.125, end + sign * 0.05, y + 0.125)
-        pins.append((net, inner + sign * 1.0, y, "met1"))
-    return pins
-
-
 # One bootstrapped switch, capacitors outermost; returns its pins and width
 def bootstrap(pen, devices=BOOTSTRAP, capacitors=CAPACITORS, wells=WELLS):
     pins, groups = [], {}
@@ -240,15 +221,22 @@ def bootstrap(pen, devices=BOOTSTRAP, capacitors=CAPACITORS, wells=WELLS):
     x = 0.0
     for name, side, top_net, bottom_net in capacitors:
         plate = side + 0.28
-        cap_x, cap_y = x + plate / 2, 6.0 - plate / 2
+        span, bottom = plate, 6.0 - plate
+
+        # Tuck the devices that drive the bottom plate under it, ring level with the plate's foot
+        under = [d for d in groups.get("cap", []) if d[5] == bottom_net]
+        if under:
+            lift = bottom + 1.35
+            group_pins, outer = well_row(Pen(pen.x0, pen.y0 + lift, pen.flip, pen.cell), x, under,
+                                         "p", wells[under[0][9]][1])
+            pins += [(net, px, py + lift, layer) for net, px, py, layer in group_pins]
+            span = max(plate, outer[2] - x)
+
+        cap_x, cap_y = x + span / 2, 6.0 - plate / 2
         tab_x, tab_y = mim(pen, cap_x, cap_y, side, (0, 1), side / 4)
         pins.append((bottom_net, tab_x, tab_y, "met3"))
         pins.append((top_net, cap_x - side / 4, cap_y, "met4"))
-        x += plate + 1.6
-
-        # Tuck the kick resistor under the capacitor that it feeds
-        if bottom_net == RESISTOR[4]:
-            pins += resistor(pen, cap_x, cap_y, *RESISTOR[1:])
+        x += span + 1.6
 
     # Place the n-well devices
     for well in dict.fromkeys(d[9] for d in groups.get("nw", [])):
@@ -316,8 +304,7 @@ def write_gds(cell, out, tag):
 
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/hawtrak_sampler.gds")
-    used = ([n for d in BOOTSTRAP for n in d[5:9]] + [n for c in CAPACITORS for n in c[2:]]
-            + list(RESISTOR[3:]))
+    used = [n for d in BOOTSTRAP for n in d[5:9]] + [n for c in CAPACITORS for n in c[2:]]
 
     # Order the shared tracks with VSS between CKB and OUT to keep the clock off the bottom plate
     shared = [net for net in ("CKB", "VDD", "VSS") if net in used]

@@ -14,9 +14,9 @@ FLIP_WIDTHS = {"XMS": 8.0, "XMNI": 2.0, "XMPS": 2.0}
 FLIP = [(name, kind, FLIP_WIDTHS.get(name, w), *rest) for name, kind, w, *rest in BOOTSTRAP]
 TOP_PLATE = [("XMT", "nfet_lvt", 60.0, 0.15, 12, "TOP", "E", "VTP", "TW", "TW"),
              ("XMWV", "nfet_lvt", 1.0, 0.15, 1, "TW", "E", "VTP", "TW", "TW")]
-HALF = FLIP[:4] + TOP_PLATE + FLIP[4:]
-CAPACITORS = [("XCB", 9.0, "CT", "CB"), ("XCBL", 8.0, "CB", "VSS"), ("XCK", 5.5, "H", "KB"),
-              ("XCL", 2.5, "CKL", "VSS"), ("XCD", 5.0, "CKD", "VSS")]
+HALF = FLIP + TOP_PLATE
+CAPACITORS = [("XCB", 9.0, "CT", "CB"), ("XCBL", 8.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
+              ("XCD", 5.0, "CKD", "VSS"), ("XCK", 5.5, "H", "KB")]
 HALF_WELLS = {**WELLS, "TW": ("dnw", "TW")}
 
 # Bootstrap ports as XFLIPP and XFLIPN connect them
@@ -25,8 +25,8 @@ SHARED = {"Q2B", "E", "VTP", "TW", "VDD", "VSS"}
 
 # Clock inverters: name, input, output, wn (nfet wn, pfet 2 wn)
 INVERTERS = [
-    ("XI1", "P1", "P1D", 1), ("XI2", "P1D", "CK", 2), ("XI3", "CK", "CKB", 4),
-    ("XI4", "P1", "P1F", 1), ("XI5", "P1F", "Q1", 2), ("XI6", "Q1", "Q1B", 1),
+    ("XI1", "P1S", "P1D", 1), ("XI2", "P1D", "CK", 2), ("XI3", "CK", "CKB", 4),
+    ("XI4", "P1R", "P1F", 1), ("XI5", "P1F", "Q1", 2), ("XI6", "Q1", "Q1B", 1),
     ("XI7", "P1E", "P1ED", 2), ("XI8", "P1ED", "E", 8),
     ("XI9", "P2", "P2D", 1), ("XI10", "P2D", "Q2", 2), ("XI11", "Q2", "Q2B", 4),
     ("XI12", "E", "EB", 1),
@@ -42,7 +42,7 @@ NFETS = [("XMRN", "nfet_lvt", 4.0, 0.15, 2, "OUTP", "Q1", "OUTN", "VSS", "sub"),
 LOADS = [("XCEB", 6.0, "EB"), ("XCP1D", 4.0, "P1D"), ("XCP1ED", 3.0, "P1ED"), ("XCP1F", 4.0, "P1F"),
          ("XCQ1", 4.0, "Q1"), ("XCQ1B", 4.0, "Q1B"), ("XCP2D", 4.0, "P2D"), ("XCQ2", 4.0, "Q2")]
 
-PORT_NAMES = ["P1", "P1E", "P2", "CK", "CKB", "Q1", "Q1B", "Q2", "Q2B", "BOTP", "BOTN",
+PORT_NAMES = ["P1S", "P1R", "P1E", "P2", "CK", "CKB", "Q1", "Q1B", "Q2", "Q2B", "BOTP", "BOTN",
               "TOPP", "TOPN", "OUTP", "OUTN", "VTP", "VDD", "VSS"]
 
 top = gdstk.Cell("hawtrak_switches")

@@ -6,15 +6,15 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={4*wn+0.58} ps={4*wn+0.58}
 .ends hawtrak_clkinv
 
-.subckt hawtrak_switches P1 P1E P2 CK CKB Q1 Q1B Q2 Q2B BOTP BOTN TOPP TOPN OUTP OUTN VTP VDD VSS
+.subckt hawtrak_switches P1S P1R P1E P2 CK CKB Q1 Q1B Q2 Q2B BOTP BOTN TOPP TOPN OUTP OUTN VTP VDD VSS
 
-* P1 to the input bootstraps
-XI1 P1 P1D VDD VSS hawtrak_clkinv wn=1
+* P1S to the input bootstraps
+XI1 P1S P1D VDD VSS hawtrak_clkinv wn=1
 XI2 P1D CK VDD VSS hawtrak_clkinv wn=2
 XI3 CK CKB VDD VSS hawtrak_clkinv wn=4
 
-* P1 to the CMFB refresh and the output reset
-XI4 P1 P1F VDD VSS hawtrak_clkinv wn=1
+* P1R to the CMFB refresh and the output and stage 1 resets
+XI4 P1R P1F VDD VSS hawtrak_clkinv wn=1
 XI5 P1F Q1 VDD VSS hawtrak_clkinv wn=2
 XI6 Q1 Q1B VDD VSS hawtrak_clkinv wn=1
 
