@@ -225,11 +225,12 @@ def bootstrap(pen, devices=BOOTSTRAP, capacitors=CAPACITORS, wells=WELLS):
 
         # Tuck the devices that drive the bottom plate under it, ring level with the plate's foot
         under = [d for d in groups.get("cap", []) if d[5] == bottom_net]
+        tucked = []
         if under:
             lift = bottom + 1.35
             group_pins, outer = well_row(Pen(pen.x0, pen.y0 + lift, pen.flip, pen.cell), x, under,
                                          "p", wells[under[0][9]][1])
-            pins += [(net, px, py + lift, layer) for net, px, py, layer in group_pins]
+            tucked = [(net, px, py + lift, layer) for net, px, py, layer in group_pins]
             span = max(plate, outer[2] - x)
 
         cap_x, cap_y = x + span / 2, 6.0 - plate / 2
@@ -237,6 +238,16 @@ def bootstrap(pen, devices=BOOTSTRAP, capacitors=CAPACITORS, wells=WELLS):
         pins.append((bottom_net, tab_x, tab_y, "met3"))
         pins.append((top_net, cap_x - side / 4, cap_y, "met4"))
         x += span + 1.6
+
+        # Strap the tucked drains to the tab on met2. A drain dropped on its own can land
+        # within a via of the tab's drop and merge with it.
+        for net, px, py, layer in tucked:
+            if net != bottom_net:
+                pins.append((net, px, py, layer))
+                continue
+            pen.via(px, py, layer, "met2")
+            pen.rect("met2", px - 0.13, py, px + 0.13, tab_y)
+            pen.rect("met2", min(px, tab_x) - 0.13, tab_y - 0.13, max(px, tab_x) + 0.13, tab_y + 0.13)
 
     # Place the n-well devices
     for well in dict.fromkeys(d[9] for d in groups.get("nw", [])):
