@@ -44,7 +44,7 @@ TRIM_BIAS_FRACTION = 0.25  # VBT branch at 5 uA for the trim reference amplifier
 LEVEL_DROP_HEADROOM = 0.3  # V across the VTP and VBCP level resistors
 LEVEL_DROP_CASCODE = 0.5  # V across the VBCN level resistor
 RESISTOR_WIDTH = 1.0  # um, bias, level and nulling resistors
-VTP_CAPACITOR = 1.0e-12  # F, holds VTP against the charge the top plates return at each reset
+VTP_CAPACITOR = 9.0e-12  # F, holds VTP against the charge the top plates return at each reset and at a single-sided overload
 
 # Stage 1
 INPUT_AREA = 60.0  # um^2, W*L of each input device for 0.71 mV offset sigma, as lvt matches worse than nfet_01v8

@@ -26,10 +26,14 @@ XMN2 VBCN VBCN NC VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58
 XRC NC VSS VSS sky130_fd_pr__res_high_po w=1 l=70
 
 * VTP: input-pair replica over 0.3 V, so the OTA tail keeps that much
+* XCVTP is about 9 pF because a single-sided overload moves about 2 pC onto or off the
+* top plates at each of its edges, which the replica (29 uA up, about 13 kohm down)
+* cannot return within a track. With 1 pF, VTP was up to 150 mV high at the next
+* sampling instant and the top-plate switches had too little drive to settle.
 XMP3 VTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN3 VTP VTP NT VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XRT NT VSS VSS sky130_fd_pr__res_high_po w=1 l=40
-XCVTP VTP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCVTP VTP VSS sky130_fd_pr__cap_mim_m3_1 w=66.6 l=66.6
 
 * VBT for the trim reference amplifier, a quarter of a bias branch
 XMP5 VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -145,3 +145,10 @@ A second pull-up on SU (0.42/2 um) kept the start-up injector on until VBN is ab
 
 ## Trim trials read before the held value settled
 In the fresh-clone run on c6aa079, two hold conditions of mismatch sample 2 read 0.47 mV (tt, 0 C) and 0.58 mV (ss_hot, 1.7 V) away from the other conditions, and their progress lines showed the held value still moving by 0.46 and 0.51 mV from the period before. The same sample run by hand with 8 periods a trial read +0.197 mV at 0 C, within 0.02 mV of the other conditions, so the 4-period trial had started from an operating point several periods away from its own. The trimmed_offset row of that run (0.58 mV) came from exactly such a trial, and the model's trim yield drawn from its spread fell to 99.0%. Fix: the procedure runs a trial again with twice the periods, up to 16, while the held value moves by more than 0.02 mV a period, and fails the sample if it still moves after 16.
+
+## Held value after a single-sided overload
+The recovery bench holds one input at a rail for two periods and compares the next in-range sample with the same level held after itself. It gave 1.73 mV at tt, 10.5 mV at ss_hot and 231 mV at ff_cold. A rail on one input moves the input common mode by about 0.45 V. At each edge of the overload a bottom plate steps by about 1 V and moves about 2 pC onto or off the top plates, and at each track start of an overloaded period the top plates bring back the common-mode shift of the hold. VTP returns that charge only through the 29 uA of XMP3 upwards and the degenerated replica (about 13 kohm) downwards, and it had 1 pF of its own. In a deck of the bench with more nodes saved, INP at VSS left VTP 152 mV high at the next sampling instant (ss_hot), so the top-plate switches had about 0.55 V of gate drive and TOPP was still 30 mV above TOPN. INP or INN at VDD collapses the overloaded hold, and at ff_cold VTP was then 154 mV low at the next sampling instant, so the in-range hold after it collapsed too. The flip bootstraps turned off at every track in both cases (G at most 5 mV).
+
+Fix: XCVTP from 1 pF to about 9 pF. The bench gives 0.12 mV at tt, 0.27 mV at ss_hot and 0.45 mV at ff_cold. At ss_cold the larger capacitor slows the bias start-up row from 0.69 to 0.99 us and moves the output common mode from 17.0 to 18.1 mV, the powerup and cm_startup rows keep their figures, and the function row is met (0.024 mV). The stress bench was not rerun on it. Three other trials were worse and were not kept. The replica at three times its current with the same VTP held 23 mV of error after one overloaded period at ss_hot (1.7 mV before), because VTP then sags less at the start of the overload and is higher when the input returns. VTP 115 mV lower (XRT 29 um) with 4 pF left the hold after INP or INN at VDD collapsed (240 mV). 16 pF gave 0.32 mV at ss_hot, since it also keeps VTP off its level for longer after a collapsed hold.
+
+The row stays open (signoff/pending). After INP or INN at VDD, CMC, VBCM and the replica drain R are still 130 to 190 mV low at the next sampling instant (ff_cold), the refresh plates RBP and RBN take that level, and the next hold's output common mode is 290 mV high. At ss_hot the differential overloads carry about 2e-4 of the clipped held value (1.58 V) through the output reset's residue. A longer overload is worse: five periods of INP at VSS leave 1.09 mV at ss_hot and 1.29 mV at ff_cold (330 mV and 33 mV with 1 pF).
