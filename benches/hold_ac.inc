@@ -32,7 +32,7 @@ VDDH vddh 0 {hon*vdd}
 VCMH vcmh 0 {hon*vcm}
 XB_BIAS vbn vbp vbcn vbcp vbt vtp 0 vddh vddh 0 hawtrak_bias
 XB_TRIM 0 0 0 0 vddh vcmh vbt trp trn rtb vddh vddh 0 hawtrak_trimdac
-XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 0 vddh vddh 0 hawtrak_ota
+XB_OTA tn tp ox_p ox_n cmc trp trn vbn vbp vbcn vbcp vbcm 0 0 vddh vddh vddh 0 hawtrak_ota
 XB_CMFB yp yn vcmh vbcm cmc 0 vddh vddh 0 vddh 0 hawtrak_cmfb
 XB_SAMP vcmh vcmh bp bn tp tn vddh vddh 0 hawtrak_sampler
 

@@ -11,7 +11,10 @@ XMB4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 * start-up: SU stays high until VBN conducts, and meanwhile pulls current through the core
 * The injector is weak and the sensing nfet wide, so SU falls well below the
 * running VBN at ss_cold; a strong injector held VBP at VBN there.
-XMS1 SU PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XMSP switches the pull-up off in power-down from the supply side, so PD's edges
+* couple into SUP and not into SU, which they kicked below ground through XMS1's long gate.
+XMSP SUP PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1 SU VSS SUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS3 VBP SU VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -40,7 +43,7 @@ XMP5 VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMN5 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down: core at its zero-current state, start-up off, every level at its off rail
-* XMS1 is off in power-down, so XMDS holds SU and the injector XMS3 low. XMDT is
+* XMSP is off in power-down, so XMDS holds SU and the injector XMS3 low. XMDT is
 * weak, so that VTP and the top plates fall over a few hundred nanoseconds, which
 * the park hold on the bottom plates can follow.
 XMDN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * Hawtrak fully differential OTA
-.subckt hawtrak_ota VIP VIN OUTP OUTN CMC TRP TRN VBN VBP VBCN VBCP VBCM Q1 HALT HALTB VDD VSS
+.subckt hawtrak_ota VIP VIN OUTP OUTN CMC TRP TRN VBN VBP VBCN VBCP VBCM Q1 HALT HALTB PDB VDD VSS
 
 * input pair, W*L = 60 um^2 for offset, lvt for tail headroom at VTP
 XM1A TRP VIP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
@@ -62,6 +62,12 @@ XMHA X1A HALT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMHB X1B HALT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHC VBCM HALTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHR R HALTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold the load sources at VDD in power-down
+* With both load pfets off, VBP's rise to VDD couples PA and PB above VDD through the
+* wide loads' gates, and nothing else drains them while stage 1 is pulled low.
+XMPDA PA PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPDB PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Miller compensation with nulling resistors
 XRZA X1A ZA sky130_fd_pr__res_generic_po w=1 l=5

@@ -70,10 +70,13 @@ XPDB PD PDB VDD VSS hawtrak_sequencer_inverter wn=0.42 wp=0.84
 XPDI PDB PDI VDD VSS hawtrak_sequencer_inverter wn=1 wp=2
 
 * sense the bias core current
+* XMCD, XMVD and XMRD hold the mirror drains at VDD in power-down, where VBP's rise
+* would otherwise couple them above VDD and leave them there.
 * A quarter of the core branch (about 7 uA at tt) into about 157 kohm gives 1.1 V,
 * and the skewed inverter trips near the nfet threshold, about half of that.
 XMCM CURRENT_MIRROR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCS CURRENT_SENSE PDI CURRENT_MIRROR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCD CURRENT_MIRROR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRCS CURRENT_SENSE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=160
 XMCN CURRENT_READ CURRENT_SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCP CURRENT_READ CURRENT_SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -81,12 +84,18 @@ XCURRENTOK CURRENT_READ CURRENT_OK VDD VSS hawtrak_sequencer_inverter
 XCURRENTLOW CURRENT_OK CURRENT_LOW VDD VSS hawtrak_sequencer_inverter
 
 * sense VTP against about 0.7 V
+* VTP is read through a 200 ns low-pass, because the top plates move it by up to
+* a few hundred millivolts for some tens of nanoseconds when an input goes to a rail,
+* and that must not park a running macro.
+XRVF VTP VTP_FILTERED VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XCVF VTP_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * The nfet carries the 4 uA pull-up at a VTP of about 0.7 V at tt. The long pfet
 * keeps VTP_SENSE high, so VTP reads low, while the bias is off and its mirror is dark.
 XMVM VTP_MIRROR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVS VTP_SENSE PDI VTP_MIRROR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVD VTP_MIRROR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMVL VTP_SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMVN VTP_SENSE VTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMVN VTP_SENSE VTP_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XVTPOK VTP_SENSE VTP_OK VDD VSS hawtrak_sequencer_inverter
 
 * sense the trim reference RT against about 0.6 V
@@ -95,6 +104,7 @@ XVTPOK VTP_SENSE VTP_OK VDD VSS hawtrak_sequencer_inverter
 * threshold, well under VCM at ss_cold.
 XMRM RT_MIRROR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS RT_SENSE PDI RT_MIRROR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD RT_MIRROR PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRL RT_SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRN RT_SENSE RT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRTOK RT_SENSE RT_OK VDD VSS hawtrak_sequencer_inverter
