@@ -5,39 +5,43 @@ import sys
 
 import gdstk
 
-# Bootstrap devices as in spice/hawtrak_bootstrap.spice (wmain=12, wbranch=3, cside=10, kside=5.5, bside=10)
+# Bootstrap devices as in spice/hawtrak_bootstrap.spice (wmain=12, wbranch=3, cside=12, kside=4.5, bside=10)
 # name, type, w, l, fingers, d, g, s, b, well
-# XMNHU is drawn with H as its drain, so H gets the one inner diffusion of its two fingers.
+# The VDD n-well comes first, so KB stays short and G does not run over it.
+# XMNHU is drawn with H as its drain, so H gets only the inner diffusions of its fingers.
 BOOTSTRAP = [
     ("XMS", "nfet", 12.0, 0.15, 4, "OUT", "G", "IN", "CB", "CB"),
-    ("XMNI", "nfet", 3.0, 0.15, 1, "CB", "G", "IN", "CB", "CB"),
-    ("XMNHG", "nfet", 0.42, 2.0, 1, "H", "G", "IN", "CB", "CB"),
+    ("XMNI", "nfet", 1.5, 0.15, 1, "CB", "G", "IN", "CB", "CB"),
+    ("XMNHG", "nfet", 0.42, 0.5, 1, "H", "G", "IN", "CB", "CB"),
     ("XMGD", "nfet", 2.0, 0.15, 1, "G", "H", "CB", "CB", "CB"),
-    ("XMPT", "pfet", 1.5, 0.15, 1, "CT", "G", "VDD", "CT", "CT"),
-    ("XMPS", "pfet", 3.0, 0.15, 1, "G", "H", "CT", "CT", "CT"),
-    ("XMPH", "pfet", 1.26, 0.15, 1, "H", "G", "CT", "CT", "CT"),
-    ("XMKBP", "pfet", 1.0, 0.15, 1, "KB", "CKL", "VDD", "VDD", "VDD"),
+    ("XMKBP", "pfet", 2.0, 0.15, 1, "KB", "CKL", "VDD", "VDD", "VDD"),
     ("XMKP", "pfet", 1.68, 0.15, 1, "CKL", "CKB", "VDD", "VDD", "VDD"),
     ("XMDP", "pfet", 0.42, 0.5, 1, "CKD", "CKL", "VDD", "VDD", "VDD"),
-    ("XMNHU", "nfet_lvt", 4.0, 0.15, 2, "H", "CKB", "VDD", "VSS", "sub"),
-    ("XMNHC", "nfet", 1.0, 0.15, 1, "H", "VDD", "HC", "VSS", "sub"),
-    ("XMNH", "nfet", 1.0, 0.15, 1, "HC", "CKL", "CB", "VSS", "sub"),
-    ("XMKBN", "nfet", 0.42, 4.0, 1, "KB", "CKL", "VSS", "VSS", "kick"),
-    ("XMNB", "nfet", 0.84, 0.15, 1, "CB", "CKB", "VSS", "VSS", "sub"),
+    ("XMPT", "pfet", 1.5, 0.15, 1, "CT", "G", "VDD", "CT", "CT"),
+    ("XMPS", "pfet", 3.0, 0.15, 1, "G", "H", "CT", "CT", "CT"),
+    ("XMPH", "pfet", 1.0, 0.15, 1, "H", "G", "VDD", "CT", "CT"),
+    ("XMNHU", "nfet_lvt", 8.0, 0.15, 4, "H", "CKB", "VDD", "VSS", "sub"),
+    ("XMNHC", "nfet", 2.0, 0.15, 1, "H", "VDD", "HC", "VSS", "sub"),
+    ("XMNH", "nfet", 2.0, 0.15, 1, "HC", "CKL", "CB", "VSS", "sub"),
+    ("XMHCP", "pfet", 0.42, 0.15, 1, "HC", "CKL", "VDD", "VDD", "cascode"),
+    ("XMKBN", "nfet", 0.42, 2.0, 1, "KB", "CKL", "VSS", "VSS", "kick"),
+    ("XMNB", "nfet", 0.6, 0.15, 1, "CB", "CKB", "VSS", "VSS", "sub"),
     ("XMNBD", "nfet", 4.0, 0.15, 2, "CB", "CKD", "VSS", "VSS", "sub"),
-    ("XMKN", "nfet", 0.84, 0.15, 1, "CKL", "CKB", "VSS", "VSS", "sub"),
+    ("XMKN", "nfet", 2.0, 0.15, 1, "CKL", "CKB", "VSS", "VSS", "sub"),
     ("XMDN", "nfet", 0.42, 0.5, 1, "CKD", "CKL", "VSS", "VSS", "sub"),
 ]
 
 # Bootstrap capacitors: name, side, capm (top) net, met3 (bottom) net; the kick capacitor
-# comes last, next to the n-well devices on H
-CAPACITORS = [("XCB", 10.0, "CT", "CB"), ("XCBL", 10.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
-              ("XCD", 5.0, "CKD", "VSS"), ("XCK", 5.5, "H", "KB")]
+# and its KB load come last, next to the n-well devices
+CAPACITORS = [("XCB", 12.0, "CT", "CB"), ("XCBL", 10.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
+              ("XCD", 5.0, "CKD", "VSS"), ("XCKB", 6.0, "KB", "VSS"), ("XCK", 4.5, "H", "KB")]
 
 # Wells: kind and tap net; p-wells in the deep n-well are isolated, the deep n-well sits on VDD.
 # Devices in "kick" sit in their own tap ring under the capacitor that their drain drives.
+# Devices in "cascode" sit in a small n-well inside the substrate row, where the table puts
+# them, so HC stays short.
 WELLS = {"CB": ("dnw", "CB"), "CT": ("nw", "CT"), "VDD": ("nw", "VDD"), "sub": ("sub", "VSS"),
-         "kick": ("cap", "VSS")}
+         "kick": ("cap", "VSS"), "cascode": ("inline", "VDD")}
 DEEP_NWELL_NET = "VDD"
 
 # Sampling capacitor units
@@ -283,11 +287,25 @@ def bootstrap(pen, devices=BOOTSTRAP, capacitors=CAPACITORS, wells=WELLS):
         pins.append(ring_pin)
         x = outer[2] + 0.7
 
-    # Place the substrate devices
-    if "sub" in groups:
-        group_pins, outer = well_row(pen, x, groups["sub"], "p", "VSS")
+    # Place the substrate devices, broken by the inline n-wells in table order
+    runs = []
+    for device in devices:
+        if wells[device[9]][0] not in ("sub", "inline"):
+            continue
+        if runs and runs[-1][0] == device[9]:
+            runs[-1][1].append(device)
+        else:
+            runs.append((device[9], [device]))
+    for well, members in runs:
+        kind, net = wells[well]
+        if kind == "inline":
+            group_pins, outer = well_row(pen, x + 0.7, members, "n", net)
+            pen.rect("nwell", *grow(outer, 0.18))
+            x = outer[2] + 0.18 + 0.7
+        else:
+            group_pins, outer = well_row(pen, x, members, "p", net)
+            x = outer[2]
         pins += group_pins
-        x = outer[2]
     return pins, x
 
 

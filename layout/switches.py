@@ -10,13 +10,13 @@ from sampler import BOOTSTRAP, WELLS, Pen, bootstrap, drop, grow, mim, ring, wel
 
 # Flip bootstrap: the sampler's bootstrap with the flip's widths (wmain=8, wbranch=2), then a
 # top-plate switch and one finger of XMWV in the p-well TW of the same deep n-well
-FLIP_WIDTHS = {"XMS": 8.0, "XMNI": 2.0, "XMPS": 2.0}
+FLIP_WIDTHS = {"XMS": 8.0, "XMNI": 1.0, "XMPS": 2.0}
 FLIP = [(name, kind, FLIP_WIDTHS.get(name, w), *rest) for name, kind, w, *rest in BOOTSTRAP]
 TOP_PLATE = [("XMT", "nfet_lvt", 60.0, 0.15, 12, "TOP", "E", "VTP", "TW", "TW"),
              ("XMWV", "nfet_lvt", 1.0, 0.15, 1, "TW", "E", "VTP", "TW", "TW")]
 HALF = FLIP + TOP_PLATE
-CAPACITORS = [("XCB", 9.0, "CT", "CB"), ("XCBL", 8.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
-              ("XCD", 5.0, "CKD", "VSS"), ("XCK", 5.5, "H", "KB")]
+CAPACITORS = [("XCB", 11.0, "CT", "CB"), ("XCBL", 10.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
+              ("XCD", 5.0, "CKD", "VSS"), ("XCKB", 6.0, "KB", "VSS"), ("XCK", 4.5, "H", "KB")]
 HALF_WELLS = {**WELLS, "TW": ("dnw", "TW")}
 
 # Bootstrap ports as XFLIPP and XFLIPN connect them

@@ -132,11 +132,11 @@ model/hawtrak.sv is a real-number SystemVerilog model of the macro with the macr
 
 ![Sampler core](doc/sampler_layout.png)
 
-The drawn core is hawtrak_sampler, 223.1 by 79.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings. The long nfet of each kick inverter (XMKBN) sits in its own tap ring under the kick capacitor that it drives, which keeps KB short.
+The drawn core is hawtrak_sampler, 248.6 by 81.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings. The long nfet of each kick inverter (XMKBN) sits in its own tap ring under the kick capacitor that it drives, and the KB load capacitor (XCKB) sits beside it, which keeps KB short. The HC pull-up (XMHCP) has a small n-well of its own in the substrate row, next to the H cascode (XMNHC and XMNH), so HC does not run to the other n-wells.
 
 ![Switches block](doc/switches_layout.png)
 
-The switches block, hawtrak_switches, is 336.3 by 54.7 um. Each half holds a flip bootstrap and its 60 um top-plate switch, whose p-well TW is a second hole in the same deep n-well, and the two halves are mirror images about the block's axis. The clock inverters, the output reset gate and the TW pull-down sit between the halves, with the inverters' MIM loads above the routing tracks.
+The switches block, hawtrak_switches, is 365.9 by 55.9 um. Each half holds a flip bootstrap and its 60 um top-plate switch, whose p-well TW is a second hole in the same deep n-well, and the two halves are mirror images about the block's axis. The clock inverters, the output reset gate and the TW pull-down sit between the halves, with the inverters' MIM loads above the routing tracks.
 
 signoff/sampler.toml holds both blocks to DRC in KLayout and Magic, to LVS and to the sampling row, which it simulates on both extracted layouts. signoff/hawtrak.toml simulates the extracted sampler, but keeps the switches block on its schematic, because with its drawn wiring the flip bootstraps stay on through their hold during start-up (doc/failures.md, listed in signoff/pending). layout/sampler.py and layout/switches.py write the GDS, and layout/render.py writes the pictures.
 

@@ -147,6 +147,6 @@ The parameters are those of the nominal part, without mismatch. On 4096-sample r
 
 ![Drawn blocks](datasheet_layout.png)
 
-The sampler core (223.1 by 79.1 um) holds both bootstrapped switches and the sampling capacitors, ten 200 fF MIM units a side in a common-centroid array inside a ring of dummies, with both switches mirrored about the array's axis. The switches block (336.3 by 54.7 um) holds the flip bootstraps, the top-plate switches, the clock buffers and the output reset, also mirrored about its axis. The OTA, the common-mode loop, the bias and the trim DAC are delivered as schematics. The register is hardened separately by the kit's stock OpenROAD flow (flow/).
+The sampler core (248.6 by 81.1 um) holds both bootstrapped switches and the sampling capacitors, ten 200 fF MIM units a side in a common-centroid array inside a ring of dummies, with both switches mirrored about the array's axis. The switches block (365.9 by 55.9 um) holds the flip bootstraps, the top-plate switches, the clock buffers and the output reset, also mirrored about its axis. The OTA, the common-mode loop, the bias and the trim DAC are delivered as schematics. The register is hardened separately by the kit's stock OpenROAD flow (flow/).
 
 The pictures on this page are drawn by doc/plots.py from the run folders named above (`make plots`).
