@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-# Bootstrap devices as in spice/hawtrak_bootstrap.spice (wmain=12, wbranch=3, cside=12, kside=4.5, bside=10)
+# Bootstrap devices as in spice/hawtrak_bootstrap.spice (wmain=12, wbranch=3, cside=12, kside=6.5, bside=10)
 # name, type, w, l, fingers, d, g, s, b, well
 # The VDD n-well comes first, so KB stays short and G does not run over it.
 # XMNHU is drawn with H as its drain, so H gets only the inner diffusions of its fingers.
@@ -34,7 +34,7 @@ BOOTSTRAP = [
 # Bootstrap capacitors: name, side, capm (top) net, met3 (bottom) net; the kick capacitor
 # and its KB load come last, next to the n-well devices
 CAPACITORS = [("XCB", 12.0, "CT", "CB"), ("XCBL", 10.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
-              ("XCD", 5.0, "CKD", "VSS"), ("XCKB", 6.0, "KB", "VSS"), ("XCK", 4.5, "H", "KB")]
+              ("XCD", 5.0, "CKD", "VSS"), ("XCKB", 6.0, "KB", "VSS"), ("XCK", 6.5, "H", "KB")]
 
 # Wells: kind and tap net; p-wells in the deep n-well are isolated, the deep n-well sits on VDD.
 # Devices in "kick" sit in their own tap ring under the capacitor that their drain drives.

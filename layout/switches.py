@@ -16,7 +16,7 @@ TOP_PLATE = [("XMT", "nfet_lvt", 60.0, 0.15, 12, "TOP", "E", "VTP", "TW", "TW"),
              ("XMWV", "nfet_lvt", 1.0, 0.15, 1, "TW", "E", "VTP", "TW", "TW")]
 HALF = FLIP + TOP_PLATE
 CAPACITORS = [("XCB", 11.0, "CT", "CB"), ("XCBL", 10.0, "CB", "VSS"), ("XCL", 2.5, "CKL", "VSS"),
-              ("XCD", 5.0, "CKD", "VSS"), ("XCKB", 6.0, "KB", "VSS"), ("XCK", 4.5, "H", "KB")]
+              ("XCD", 5.0, "CKD", "VSS"), ("XCKB", 6.0, "KB", "VSS"), ("XCK", 6.5, "H", "KB")]
 HALF_WELLS = {**WELLS, "TW": ("dnw", "TW")}
 
 # Bootstrap ports as XFLIPP and XFLIPN connect them

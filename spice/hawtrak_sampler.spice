@@ -5,8 +5,8 @@
 * input switches, Ron under 100 ohm at ss_cold
 * The boost capacitor is 12 um so that, after sharing with G, CT stays within 0.3 V
 * of VDD in track with IN near VSS, where the precharge pfet's well sits below VDD.
-XBOOTP INP BOTP CKB GP HP CTP CBP VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=12.0 kside=4.5 bside=10.0
-XBOOTN INN BOTN CKB GN HN CTN CBN VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=12.0 kside=4.5 bside=10.0
+XBOOTP INP BOTP CKB GP HP CTP CBP VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=12.0 kside=6.5 bside=10.0
+XBOOTN INN BOTN CKB GN HN CTN CBN VDD VSS hawtrak_bootstrap wmain=12 wbranch=3 cside=12.0 kside=6.5 bside=10.0
 
 * Cs, ten 200 fF units a side (2.0 pF), capm on the top plate
 XCSP0 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -45,8 +45,8 @@ XMWT WS P1ED VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * flip switches, bootstrapped from the output side (no plain device passes 1.15 V at ss_cold)
 * The boost capacitor is 11 um so that CT stays near VDD with the output near VSS, and the
 * ballast 10 um so that CB falls no faster than H can follow with the output near VDD.
-XFLIPP OUTP BOTP Q2B GFP HFP CTFP CBFP VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=11.0 kside=4.5 bside=10.0
-XFLIPN OUTN BOTN Q2B GFN HFN CTFN CBFN VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=11.0 kside=4.5 bside=10.0
+XFLIPP OUTP BOTP Q2B GFP HFP CTFP CBFP VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=11.0 kside=6.5 bside=10.0
+XFLIPN OUTN BOTN Q2B GFN HFN CTFN CBFN VDD VSS hawtrak_bootstrap wmain=8 wbranch=2 cside=11.0 kside=6.5 bside=10.0
 
 * output reset in track, lvt transmission gate
 XMRN OUTP Q1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
