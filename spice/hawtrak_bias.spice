@@ -11,10 +11,11 @@ XMB4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 * start-up: SU stays high until VBN conducts, and meanwhile pulls current through the core
 * The injector is weak and the sensing nfet wide, so SU falls well below the
 * running VBN at ss_cold; a strong injector held VBP at VBN there.
-* XMSP switches the pull-up off in power-down from the supply side, so PD's edges
-* couple into SUP and not into SU, which they kicked below ground through XMS1's long gate.
-XMSP SUP PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS1 SU VSS SUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XMSP switches the pull-up off in power-down next to SU, while XMS1 keeps SUP at VDD.
+* With PD on XMS1's long gate, or with SUP left low in power-down, the long channel's
+* charge kicked SU about 0.45 V below ground when PD fell.
+XMS1 SUP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP SU PD SUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS3 VBP SU VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
