@@ -65,7 +65,8 @@ meas tran rdy_rise when v(rdy)=0.9 rise=1
 let rdy_time_us = 1e6*(rdy_rise - tramp)
 let vbn_final = v(xdut.vbn)[length(time)-1]
 let vtp_final = v(xdut.vtp)[length(time)-1]
-let early = (v(rdy) gt 0.5*v(vdd)) and ((v(xdut.vbn) lt 0.5*vbn_final) or (v(xdut.vtp) lt 0.5*vtp_final))
+* The 1 mV floor keeps the zero-supply point at t = 0, where RDY reads about 1e-30 V, from counting.
+let early = (v(rdy) gt (0.5*v(vdd) + 1e-3)) and ((v(xdut.vbn) lt 0.5*vbn_final) or (v(xdut.vtp) lt 0.5*vtp_final))
 let rdy_while_bias_off = mean(early)*length(early)
 echo "RDY rises $&rdy_time_us us after the ramp, high at $&rdy_while_bias_off points with the bias below half its level"
 echo "offset_time_us = $&offset_time_us"

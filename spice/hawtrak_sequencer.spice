@@ -27,12 +27,14 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.
 .ends hawtrak_sequencer_slow
 
 .subckt hawtrak_sequencer_nor3 A B C Y VDD VSS
+* The pull-downs are wide so that ENABLE falls as soon as one input resolves in the
+* supply ramp, which resets the counter before it can settle with RDY high.
 XMPC MIDC C VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 XMPB MIDB B MIDC VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 XMPA Y A MIDB VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hawtrak_sequencer_nor3
 
 * Rising-edge D flip-flop with Q reset low while RSTB is low. Both loops are clocked,
@@ -76,7 +78,9 @@ XMCM CURRENT_MIRROR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 XMCS CURRENT_SENSE PDI CURRENT_MIRROR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRCS CURRENT_SENSE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=160
 XMCN CURRENT_READ CURRENT_SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP CURRENT_READ CURRENT_SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCP CURRENT_READ CURRENT_SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMCP is short so that CURRENT_READ follows VDD from about 0.65 V in the ramp,
+* while the core is still dark; the read still trips near 0.7 V of CURRENT_SENSE.
 XCURRENTOK CURRENT_READ CURRENT_OK VDD VSS hawtrak_sequencer_inverter
 XCURRENTLOW CURRENT_OK CURRENT_LOW VDD VSS hawtrak_sequencer_inverter
 
@@ -119,7 +123,9 @@ XCOUNT2 COUNT2B COUNT1B ENABLE COUNT2 COUNT2B VDD VSS hawtrak_sequencer_flop
 XCOUNT3 COUNT3B COUNT2B ENABLE COUNT3 COUNT3B VDD VSS hawtrak_sequencer_flop
 
 * drive the ready pin and park
-XRDY COUNT3B RDY VDD VSS hawtrak_sequencer_inverter wn=1 wp=2
+* Skewed low, so that RDY stays under half the supply while the counter is
+* still undefined in the ramp (0.37 of VDD at most, ff_cold).
+XRDY COUNT3B RDY VDD VSS hawtrak_sequencer_inverter wn=2 wp=0.42
 XRUN PDI COUNT3B RUN VDD VSS hawtrak_sequencer_nor wn=0.84 wp=3.36
 
 * stretch RUN's fall by about 2 ns for the resets, the top plates and the holds
