@@ -205,3 +205,98 @@ Found in simulation
      - high
      - XMNHG returns to IN instead of CB, so the kick on H is kept while CB falls.
      - ``stress`` at ff_cold and ss_cold (H stays at or above 0.18 V at ff_cold).
+
+Safe in every state
+-------------------
+
+The plan's second review (its findings 18 and 19), the runs of the design before the power-down sequence, and three readings of new netlists, each made before the netlist was simulated, gave these cases. A figure here comes from ``signoff sim signoff/hawtrak.toml`` at the corner named, on the schematic unless it says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - Plan review 18. With an output clipped near VSS the flip bootstrap must turn off with its input near ground, which the drawn cell could not (about 0.1 V of kick to spare), and RDY stays high in an overload, so parking does not help. A single-sided overload also moves the top plates' common mode in hold by about 0.49 V.
+     - high
+     - XMNHU pulls H up from VDD in hold, so the switch opens near VSS without the kick. VTP carries about 9 pF, so the top plates' charge from an overload no longer moves it by more than the top-plate switches can settle. The turn-off at mid inputs still uses the kick (row 40).
+     - ``bootstrap`` (project row ``bootstrap_turnoff``, extracted); ``stress`` (overload state); ``recovery`` (project row ``recovery``, listed in signoff/pending).
+   * - 29
+     - Plan review 19. A 1 ns turn-off allowance uses the whole non-overlap, and a p-well still high when the flip switch closes is forward-biased.
+     - medium
+     - The bootstrap bench measures, at every edge and input level, the time by which each switch is off before the other phase's switch turns on.
+     - ``bootstrap`` (project row ``bootstrap_turnoff``, 0.3 ns).
+   * - 30
+     - Start-up: the bias runs about 370 ns and VTP about 650 ns after the ramp while the clocks already run, so stage 1 is off, CMC is pushed 0.4 V below ground, TRP and TRN are kicked below ground and the flip bootstraps stay on (oxide margin -404 mV, ss_cold).
+     - high
+     - The sequencer parks the macro until the bias current, VTP and the trim reference are up and four P1 periods have passed; the OTA is halted meanwhile.
+     - ``stress`` (ramp and parked states, clocks from t = 0, stopped in track and stopped in hold); ``powerup`` (project rows ``ready_time``, ``ready_after_bias``).
+   * - 31
+     - Steady operation: CKD dipped 0.11 V below ground so XMDP saw 1.81 V, and XMPT's junction to CT was forward-biased at each start of track (oxide margin -110 mV, forward bias 299 mV, ss_hot).
+     - medium
+     - XMPH draws from VDD, so CT no longer sags at the start of track.
+     - ``stress`` (running state).
+   * - 32
+     - Overload to the rails: H of a bootstrap with its input at VSS was kicked 0.59 V below ground at the start of track (XMNHC 2.29 V), the flip bootstraps' XMNHC saw 2.14 V, and the CMFB's output-side refresh switches 2.12 V while the outputs clip.
+     - high
+     - KB falls slowly, so the kick no longer drives H below ground, and XMHCP holds the cascode's source at VDD in hold. The CMFB case is not mended.
+     - ``stress`` (overload state; listed in signoff/pending).
+   * - 33
+     - After a single-sided overload the next in-range sample was off by up to 0.73 mV, and the overloaded hold collapsed.
+     - high
+     - VTP carries about 9 pF. The row is met at tt and missed at ss_hot and ff_cold.
+     - ``recovery`` (listed in signoff/pending).
+   * - 34
+     - Reading of the first bootstrap fix: XMNHG (0.42/0.5) held H near 0.76 V against a 1 um XMNHU at ss, 0 C, 1.7 V, with the input at 30 mV, so the gate fell 1.5 to 4 ns late.
+     - high
+     - XMNHU 8 um; XMGD 2 um.
+     - ``bootstrap`` at every corner.
+   * - 35
+     - Reading of the first bootstrap fix: at the start of track the kick drove H about 0.6 V below ground, which XMNHU, clamping only at a threshold below ground, cannot stop, and XMNHU then saw more than VDD from drain to source.
+     - high
+     - KB is driven by its own inverter from CKL, fast on the rise and slow on the fall.
+     - ``bootstrap`` and ``stress``.
+   * - 36
+     - Reading of the sequencer: the CMC hold's pfet, its gate at VDD while running, saw 2.3 V when CMC falls below VSS in an overload.
+     - medium
+     - A pfet with its gate on VSS stands between CMC and that pfet.
+     - ``stress`` (overload state).
+   * - 37
+     - Reading of the sequencer: RDY rose about 0.5 to 0.9 us before the trim reference's current existed, because GR slews down from VDD.
+     - medium
+     - The ready condition includes the trim reference node RT.
+     - ``wake`` and ``powerup`` (offset settling rows).
+   * - 38
+     - Reading of the sequencer: at park entry the top plates went to VTP and the holds closed about 1 ns before the input and flip switches opened.
+     - low
+     - The resets, the top plates and the holds take a copy of RUN whose fall is stretched by about 2 ns.
+     - ``stress`` (mode change state).
+   * - 39
+     - Reading of the bootstrap stress fixes: with XMPH drawing from VDD, XMPS can turn back on for about 0.1 ns at the start of hold with IN near VDD, and XMNH sits at exactly VDD in hold.
+     - low
+     - None; both are measured by the stress post script.
+     - ``bootstrap`` and ``stress``.
+   * - 40
+     - Reading of the bootstrap stress fixes: XMPH from VDD fights the pull-down of H at the start of track. In simulation the flip switch did not close at ss_hot.
+     - high
+     - XMNHC and XMNH 2 um, XMPH 1 um.
+     - ``bootstrap`` at ss_hot.
+   * - 41
+     - Reading of the power-down changes: VBP's rise couples the OTA's load sources and the detector's mirror drains above VDD in power-down, and a slower rise leaves the same excess.
+     - medium
+     - PDB-gated pfets hold those nodes at VDD in power-down.
+     - ``stress`` (power-down and mode change states).
+   * - 42
+     - Found in simulation: an input stepped to a rail dipped VTP to 0.61 V, the ready detector tripped and a running macro parked (tt).
+     - high
+     - The VTP sense reads VTP through a 200 ns low-pass.
+     - ``stress`` (overload state must stay out of the parked state).
+   * - 43
+     - Found in simulation: the kick still opens the boost path at mid inputs, and the extracted wiring on H left the input switch on at 0.9 V (ss_cold, extracted).
+     - high
+     - Kick capacitor 6.5 um. A turn-off with no kick at mid inputs is not built.
+     - ``bootstrap`` on both extracted blocks at every corner.

@@ -152,3 +152,16 @@ The recovery bench holds one input at a rail for two periods and compares the ne
 Fix: XCVTP from 1 pF to about 9 pF. The bench gives 0.12 mV at tt, 0.27 mV at ss_hot and 0.45 mV at ff_cold. At ss_cold the larger capacitor slows the bias start-up row from 0.69 to 0.99 us and moves the output common mode from 17.0 to 18.1 mV, the powerup and cm_startup rows keep their figures, and the function row is met (0.024 mV). The stress bench was not rerun on it. Three other trials were worse and were not kept. The replica at three times its current with the same VTP held 23 mV of error after one overloaded period at ss_hot (1.7 mV before), because VTP then sags less at the start of the overload and is higher when the input returns. VTP 115 mV lower (XRT 29 um) with 4 pF left the hold after INP or INN at VDD collapsed (240 mV). 16 pF gave 0.32 mV at ss_hot, since it also keeps VTP off its level for longer after a collapsed hold.
 
 The row stays open (signoff/pending). After INP or INN at VDD, CMC, VBCM and the replica drain R are still 130 to 190 mV low at the next sampling instant (ff_cold), the refresh plates RBP and RBN take that level, and the next hold's output common mode is 290 mV high. At ss_hot the differential overloads carry about 2e-4 of the clipped held value (1.58 V) through the output reset's residue. A longer overload is worse: five periods of INP at VSS leave 1.09 mV at ss_hot and 1.29 mV at ff_cold (330 mV and 33 mV with 1 pF).
+
+## Bootstrap turn-off with the input near VSS
+The flip bootstraps stayed on through their hold whenever an output sat near ground, and an input switch did the same with its input at VSS, because the turn-off relied on the kick on H, which reached about 0.8 V where about 1.0 V was needed. The first fix, an lvt nfet XMNHU from VDD onto H gated by CKB, was read before it was simulated, and the reading showed two faults. XMNHG (0.42/0.5) still pulled H towards IN, so H settled near 0.76 V at ss, 0 C, 1.7 V, and the kick at the start of track still drove H about 0.6 V below ground, where a clamp at one threshold below ground cannot hold the 0.3 V row. Fix: XMNHU 8/0.15, and KB driven by its own inverter from CKL, fast on the rise and slow on the fall, so the kick no longer pulls H below ground at the start of track.
+
+The first sweep of the bootstrap bench from 30 mV above VSS to 30 mV below VDD (schematic, every corner) then gave turn-off margins of 0.95 to 1.4 ns but oxide margins of -212 to -355 mV and forward bias of 281 to 370 mV outside the ramp. Three causes were found: the cascode XMNHC saw up to 2.1 V from drain to source at the start of hold with IN near VDD, because its source HC sat at VDD less a threshold while H rode near IN + VDD; XMPH, still on at the start of track, drained the boost from CT into H and forward-biased XMPT's source; and KB, held by a weak nfet, was dragged below ground by H through the kick capacitor. Fix, read before it was simulated: XMHCP holds HC at VDD in hold, XMPH draws from VDD instead of CT, and KB has 72 fF to VSS. Moving XMPH to VDD then lost the flip switch's turn-on at ss_hot, where XMPH overpowered the pull-down of H (the other phase's switch never closed in the 10 ns window), so XMNHC and XMNH are 2 um and XMPH 1 um. With IN near VDD, CB rose through XMNI faster than H could follow at the start of track (XMNHG forward-biased by 0.50 V at ff_cold), so XMNI is half the branch width and XMNHG 0.42/0.5. A stronger XMNHG (0.84/0.5) drained the kick at mid inputs and the switch stayed on (turn-off margin -5.2 ns at ss_cold), so it was not kept.
+
+The turn-off at mid inputs still uses the kick. A 3.5 um kick capacitor, or a slower KB rise, left the switch on at 0.45 to 1.35 V (schematic, every corner). With the extracted wiring on H (27 fF in the sampler, 41 fF in the switches block) the 4.5 um kick capacitor left the input switch on at 0.9 V at ss_cold (turn-off margin -1.2 ns, extracted), so the kick capacitor is 6.5 um in both uses, which gives 0.37 to 0.68 ns on both extracted blocks at every corner. A turn-off that needs no kick at mid inputs has to open XMGD while XMNI still holds CB at IN, which an nfet pull-up on H cannot do, and it is not built yet.
+
+## RDY fell during an overload
+In the stress bench at tt an input stepped to a rail dipped VTP to 0.61 V for some tens of nanoseconds, the ready detector's VTP sense tripped, and RDY fell, so a running macro parked in the middle of the overload cases. Fix: the larger VTP capacitor of the recovery fix, and the VTP sense reads VTP through a 200 ns low-pass (200 kohm and 1 pF), read before it was simulated.
+
+## Power-down edges
+The stress bench's mode-change state showed two faults at tt. When PD fell, the start-up pull-up's long gate (0.42/12 um, then gated by PD) kicked SU about 0.5 V below ground, so the injector XMS3 saw 2.32 V from gate to drain and XMS2's drain junction was forward-biased by 0.52 V. When PD rose, VBP's rise coupled the OTA's load sources PA and PB about 0.4 V above VDD through the wide load pfets' gates, where nothing drained them (XM5A 2.19 V from drain to source). A reading of the first fix showed that a slower VBP rise leaves the same excess, and that the detector's mirror drains float up the same way. Fix: PDB-gated pfets hold PA, PB and the three mirror drains at VDD in power-down. The first placement of the start-up switch, between VDD and the long pfet, still kicked SU 0.45 V below ground when PD fell, because the long channel's charge moved with its source node (stress bench, tt), so the switch now sits next to SU and the long pfet keeps its source at VDD.
