@@ -32,10 +32,13 @@ set num_threads=1
 
 * working bias current, from a supply ramp with every node uncharged
 echo "start: supply ramp from 0, for the working bias current"
+* The level is the mean over ten whole periods once RDY is high. The macro stays
+* parked until about 1.35 us at tt (1.85 us at ss_cold), and its OTA start kicks
+* the core by about 1%.
 save v(xdut.xbias.rs)
-tran 20p 1.2u
-let vrs_end = v(xdut.xbias.rs)[length(v(xdut.xbias.rs))-1]
-set vrs_work = "$&vrs_end"
+tran 20p 3u
+meas tran vrs_mean avg v(xdut.xbias.rs) from=2.5u to=3u
+set vrs_work = "$&vrs_mean"
 echo "working bias: $vrs_work V across the core resistor"
 
 * zero-current state at full supply, outputs at either rail

@@ -4,6 +4,8 @@ Hawtrak is the input track-and-hold of an image-sensor readout chip. It is a dif
 
 In track (P1) each input is sampled onto a 2 pF MIM capacitor through a constant-Vgs bootstrapped switch whose main device sits in a deep-n-well p-well tied to the boost capacitor's bottom plate, which is at the input in track and at VSS in hold. The top plates are held at VTP by the early phase P1E, whose falling edge is the sampling instant. In hold (P2) the capacitors are flipped around a fully differential two-stage OTA, so the held output equals the sampled input with no capacitor-ratio error, and the OTA drives the 1 pF input of the next stage. A switched-capacitor loop holds the output common mode at VCM, and a current DAC at the OTA's cascode sources trims its offset.
 
+A sequencer parks the macro until its bias, VTP and trim reference run, and in power-down (PD), with the switches open and the outputs, plates and common-mode loop held at their running levels, and reports the running state on RDY. Each bootstrapped switch turns off at any input from VSS to VDD: an nfet pulls its gate driver's node H up from VDD in hold, so the boosted gate discharges even with the input near ground.
+
 The datasheet, doc/datasheet.md, is the user guide to the macro.
 
 ## Block diagram
@@ -30,6 +32,7 @@ The datasheet, doc/datasheet.md, is the user guide to the macro.
 | hawtrak_cmfb | spice/hawtrak_cmfb.spice | switched-capacitor common-mode feedback |
 | hawtrak_bias | spice/hawtrak_bias.spice | constant-gm reference on res_high_po with start-up, cascode levels, VTP |
 | hawtrak_trimdac | spice/hawtrak_trimdac.spice | 31 unit cells, offset binary, unit current VCM/R through a reference loop |
+| hawtrak_sequencer | spice/hawtrak_sequencer.spice | ready detector (bias current, VTP, trim reference), four-period counter on P1, park gating of the phases and park holds |
 
 ## Pins
 
@@ -41,6 +44,8 @@ The datasheet, doc/datasheet.md, is the user guide to the macro.
 | OUTP, OUTN | output | held output, 1 pF a side |
 | P1, P1E, P2 | input | non-overlapping phases: P1E falls at T/2 - 2.0 ns, P1 at T/2 - 1.5 ns, P2 is high from T/2 - 0.5 ns to T - 1.0 ns |
 | TRIM0..TRIM4 | input | offset-binary trim code, TRIM0 the LSB, driven by the trim register |
+| PD | input | power-down, active high |
+| RDY | output | high while the macro runs, low while it is parked (PD high, or bias, VTP or trim reference not up) |
 
 ## Results
 

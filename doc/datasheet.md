@@ -30,6 +30,8 @@ In track (P1) each input is connected to the bottom plate of its sampling capaci
 | OUTP, OUTN | output | held differential output, for up to 1 pF a side |
 | P1, P1E, P2 | input | clock phases, CMOS levels |
 | TRIM0..TRIM4 | input | offset trim code, offset binary, TRIM0 is the LSB; driven by the trim register |
+| PD | input | power-down, active high, CMOS levels |
+| RDY | output | high while the macro runs; low while it is parked |
 
 The characteristics below hold with each input driven from 500 ohm and each output loaded with 1 pF to VCM.
 
@@ -44,6 +46,14 @@ You must supply three non-overlapping phases. At 20 MS/s the period T is 50 ns.
 | P2 | from T/2 - 0.5 ns to T - 1.0 ns | otherwise | hold; the output is valid at the end of P2 |
 
 The benches use 100 ps edges and drive each phase pin through 100 ohm. The held value is specified at T - 1.0 ns, the falling edge of P2, where the benches read it.
+
+## Power-up, power-down and overload
+
+The macro parks itself whenever it cannot yet hold a sample. A ready detector watches the bias core's current, VTP (through a 200 ns low-pass) and the trim reference, and RDY rises four P1 periods after all three are up. While PD is high or RDY is low, the phases that reach the switches are forced: the input and flip switches are open with their boosted gates discharged, the top plates sit on VTP, stage 1 and the outputs are reset, and the outputs, the bottom plates and the common-mode loop's capacitors are held at their running levels. The park ends only at a rising edge of P1, so the first hold after it is whole. You can run the clocks from the supply ramp on, stop them in either phase or start them late.
+
+With PD high every branch of the macro is off and the supply current is leakage only, even with the clocks running at the pins. Waking from PD takes the same path as power-up. Discard the samples held while RDY is low, and wait for the held offset to settle (see the characteristics) before you trust the offset to 0.1 mV.
+
+An input beyond full scale, up to either rail on one input or both, does not park the macro. The outputs clip near the rails during that hold, and the first in-range sample after it is specified below.
 
 ## Trim interface
 

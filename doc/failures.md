@@ -165,3 +165,10 @@ In the stress bench at tt an input stepped to a rail dipped VTP to 0.61 V for so
 
 ## Power-down edges
 The stress bench's mode-change state showed two faults at tt. When PD fell, the start-up pull-up's long gate (0.42/12 um, then gated by PD) kicked SU about 0.5 V below ground, so the injector XMS3 saw 2.32 V from gate to drain and XMS2's drain junction was forward-biased by 0.52 V. When PD rose, VBP's rise coupled the OTA's load sources PA and PB about 0.4 V above VDD through the wide load pfets' gates, where nothing drained them (XM5A 2.19 V from drain to source). A reading of the first fix showed that a slower VBP rise leaves the same excess, and that the detector's mirror drains float up the same way. Fix: PDB-gated pfets hold PA, PB and the three mirror drains at VDD in power-down. The first placement of the start-up switch, between VDD and the long pfet, still kicked SU 0.45 V below ground when PD fell, because the long channel's charge moved with its source node (stress bench, tt), so the switch now sits next to SU and the long pfet keeps its source at VDD.
+
+## RDY high during the supply ramp
+The first powerup and wake runs at tt counted 4829 and 4288 time points with RDY above half the supply while the bias was off, and the powerup bench read RDY's rise 83 ns before the end of the ramp. Below about 0.7 V of supply every sequencer node sat at 0.5 to 0.7 of VDD, set by its capacitance to each rail, with RDY at 0.65. Between 0.7 and 1.05 V the VTP and RT sense nodes, pulled up only by their 20 um pfets, read both references as up, and CURRENT_READ, pulled up by a 0.42/2 um pfet, lagged the ramp, so ENABLE rose, the counter kept the state it woke in, and RDY pulsed above 0.9 V at 117 ns until CURRENT_READ came up and reset the counter. Fix: XMCP is 1/0.15 um, so the current read follows VDD from about 0.65 V, the NOR that forms ENABLE has 1 um pull-downs, and RDY's driver is 2/0.42 um. In a 0.45 us cut of the powerup bench, ENABLE now falls at 0.7 to 0.8 V of supply and RDY stays below 0.37 of VDD at tt, ss_hot, ss_cold and ff_cold. The two benches also counted the point at t = 0, where RDY reads 1e-30 V against a supply of 0, so they now count RDY only when it is 1 mV above half the supply.
+
+## Startup bench read its working level during the OTA start
+With the sequencer, the startup bench at tt reported 1000 us (no working current). It read its working level of V(RS) at 1.2 us of a supply-ramp run, 12 ns after HALT fell, while the OTA's start kicked the core 1.2% high (0.1082 V against 0.1068 V running). In operation each P1 edge also kicks it about 1% low for a moment, so the runs from the zero-current state stayed more than 2% from that level to their end. Fix: the ramp run lasts 3 us and the working level is the mean over its last ten periods. The bench then gives 1.05 us at tt, set by the OTA's start when the macro leaves park, with the core itself within 2% from about 0.5 us.
+
