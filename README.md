@@ -49,6 +49,29 @@ The datasheet, doc/datasheet.md, is the user guide to the macro.
 
 ## Results
 
+### This revision
+
+This revision adds the power-down sequence, the bootstrap turn-off at any input and the switches block extracted in the macro's rows. The figures below come from `signoff sim signoff/hawtrak.toml BENCH --corner C` runs made while it was built (2026-12-23), each on the view named. The table under "Previous revision" is from the design before these changes and was not rerun as a whole.
+
+| Figure (row) | Limit | Figure | Where | View | Status |
+|---|---|---|---|---|---|
+| Bootstrap turn-off before the other phase, inputs 30 mV from either rail (bootstrap_turnoff) | at least 0.3 ns | 0.37 / 0.59 / 0.44 / 0.68 ns | ss_cold / tt / ss_hot / ff_cold | both blocks extracted | met |
+| Held error, full-scale staircase (function) | at most 1 mV | 0.32 / 0.56 mV | tt / ss_cold | both blocks extracted, 20 ps steps | met |
+| Output common mode from VCM (output_common_mode) | at most 20 mV | 7.1 / 20.9 mV | tt / ss_cold | both blocks extracted | missed at ss_cold, listed |
+| RDY after the ramp (ready_time) | at most 5 us | 1.15 / 1.65 / 0.90 us | tt / ss_cold / ff_cold | schematic, before the last power-down fixes | met |
+| RDY high with the bias off (ready_after_bias, ready_in_power_down) | 0 | 0 | tt, ss_cold, ff_cold | schematic | met |
+| Supply current in power-down, clocks running (power_down_current) | at most 1 uA | 0.032 uA | tt | schematic | met |
+| Held offset settled after PD falls (wake_offset_settling) | at most 5 us | 1.25 / 1.75 us | tt / ss_cold | schematic | met |
+| First in-range sample after an overload (recovery) | at most 0.25 mV | 0.077 mV | tt | schematic | met at tt; 0.27 and 0.45 mV at ss_hot and ff_cold before the sequencer, listed |
+| Oxide and drain-source margin, every state (oxide_stress) | at least 0 mV | -493 mV | tt | schematic | missed, listed |
+| Forward bias outside the ramp (junction_forward_bias_operation) | at most 300 mV | 491 mV | tt | schematic | missed, listed |
+
+The planted power-down fault (bias core's power-down tied off) gave 188.8 uA in power-down at tt against the 1 uA row. make crossings was not run on this revision, so doc/crossings.md still shows the design before it.
+
+CPU time of one run of each bench at tt, one ngspice thread, at 20 ps steps on the schematic unless stated: powerup 1068 s, wake 1261 s, function 1162 s, startup 1043 s, stress about 950 s (three runs, 40 and 50 ps steps), recovery 440 to 512 s (before the sequencer), power 128 s, stability about 120 s, noise 119 s, settling at 20 and 40 MS/s together 95 s, bootstrap 51 s (schematic), sampling in signoff/sampler.toml 496 to 533 s a corner (both blocks extracted).
+
+### Previous revision
+
 The datasheet (doc/datasheet.md) gives every figure with its least, typical and greatest value, its view and its run, and this table gives the worst of each. Run A is `bash .ci/run` on a fresh clone of commit c6aa079 (2026-12-23), which simulated the extracted sampler with every other block on its schematic in signoff/hawtrak.toml, and both drawn blocks extracted in signoff/sampler.toml. Run T is `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold after the trim procedure began to extend a trial whose held value still moves. A second fresh-clone run on commit 98c93ac, with that procedure, gave every figure of runs A and T again. Worst is over the four corners of the locked limits (tt; ss_hot and ss_cold at 1.7 V; ff_cold at 1.9 V) and, for the trim rows, over 30 mismatch samples.
 
 | Figure | Limit | Worst | Where | Run | Status |
@@ -137,18 +160,18 @@ model/hawtrak.sv is a real-number SystemVerilog model of the macro with the macr
 
 ![Sampler core](doc/sampler_layout.png)
 
-The drawn core is hawtrak_sampler, 248.6 by 81.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings. The long nfet of each kick inverter (XMKBN) sits in its own tap ring under the kick capacitor that it drives, and the KB load capacitor (XCKB) sits beside it, which keeps KB short. The HC pull-up (XMHCP) has a small n-well of its own in the substrate row, next to the H cascode (XMNHC and XMNH), so HC does not run to the other n-wells.
+The drawn core is hawtrak_sampler, 251.8 by 81.1 um. The 20 Cs units form a common-centroid checkerboard inside a ring of 28 dummy units, and each half's plates run in their own vertical lanes to buses above and below the array, so the two halves never run side by side. Both bootstrapped switches sit below the array, mirrored about its axis, each with its CB p-well in a deep n-well at VDD and guard rings. The long nfet of each kick inverter (XMKBN) sits in its own tap ring under the kick capacitor that it drives, and the KB load capacitor (XCKB) sits beside it, which keeps KB short. The HC pull-up (XMHCP) has a small n-well of its own in the substrate row, next to the H cascode (XMNHC and XMNH), so HC does not run to the other n-wells.
 
 ![Switches block](doc/switches_layout.png)
 
-The switches block, hawtrak_switches, is 365.9 by 55.9 um. Each half holds a flip bootstrap and its 60 um top-plate switch, whose p-well TW is a second hole in the same deep n-well, and the two halves are mirror images about the block's axis. The clock inverters, the output reset gate and the TW pull-down sit between the halves, with the inverters' MIM loads above the routing tracks.
+The switches block, hawtrak_switches, is 369.1 by 55.9 um. Each half holds a flip bootstrap and its 60 um top-plate switch, whose p-well TW is a second hole in the same deep n-well, and the two halves are mirror images about the block's axis. The clock inverters, the output reset gate and the TW pull-down sit between the halves, with the inverters' MIM loads above the routing tracks.
 
-signoff/sampler.toml holds both blocks to DRC in KLayout and Magic, to LVS and to the sampling row, which it simulates on both extracted layouts. signoff/hawtrak.toml simulates the extracted sampler, but keeps the switches block on its schematic, because with its drawn wiring the flip bootstraps stay on through their hold during start-up (doc/failures.md, listed in signoff/pending). layout/sampler.py and layout/switches.py write the GDS, and layout/render.py writes the pictures.
+signoff/sampler.toml holds both blocks to DRC in KLayout and Magic, to LVS and to the sampling row, which it simulates on both extracted layouts. signoff/hawtrak.toml simulates both blocks from their extracted layouts in every row of the macro. The extracted wiring is 27 fF on H and 21 fF on G of each input bootstrap, and 41 fF and 38 fF on each flip bootstrap. layout/sampler.py and layout/switches.py write the GDS, and layout/render.py writes the pictures.
 
 Magic's sky130 extraction gives no well diodes, so neither extracted block carries its p-well, deep n-well or n-well junctions, and the schematics leave them out, with the switches block's wire-load estimates, so that LVS matches. The stress bench checks every MOSFET's source, drain and body junctions. Those well junctions are never forward-biased by construction (TW is at or below VTP, the CB p-wells at or below VDD in a deep n-well at VDD, and each CT n-well at or above VSS), but their capacitance is missing from every simulation.
 
 ## Notes
 
-- One sfdr run at tt with the extracted sampler took 539 CPU-seconds (132 clock periods, about 4.1 s a period), against 368 s on the first-cut schematic.
+- Before the power-down sequence, one sfdr run at tt with the extracted sampler took 539 CPU-seconds (132 clock periods, about 4.1 s a period). With the sequencer and both drawn blocks extracted a 20 ps step costs about 5.4 ms at tt (a 1.6 us supply-ramp run, 81,163 time points, 437 s), about three times as much, so the benches that run several microseconds (function, sfdr, powerup, wake, startup, recovery and the stress bench's first run) take 40 ps steps, under half the clock edges' 100 ps. The trim procedure has always used 100 ps.
 - The design's failures and their fixes are kept in doc/failures.md, and the design review's findings in doc/design_review.rst.
-- Four planted faults, each a patch in tests/faults/ that sign-off applies to a copy, must be caught: the bias start-up injector left open (startup row), the Miller capacitors wired past their nulling resistors (phase_margin row) and the trim register reset to code 0 (logic_bench row) in signoff/hawtrak.toml, and a Cs unit of the P half drawn on the N side's nets in signoff/sampler.toml (lvs).
+- Five planted faults, each a patch in tests/faults/ that sign-off applies to a copy, must be caught: the bias start-up injector left open (startup row), the bias core's power-down tied off so that the core runs in power-down (power_down_current row), the Miller capacitors wired past their nulling resistors (phase_margin row) and the trim register reset to code 0 (logic_bench row) in signoff/hawtrak.toml, and a Cs unit of the P half drawn on the N side's nets in signoff/sampler.toml (lvs).

@@ -110,7 +110,20 @@ The project's own rows are met over the same corners: the output common mode sta
 | T | `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold (2026-12-23), extracted sampler, after the procedure began to extend a trial whose held value still moves |
 | B | `bash .ci/run` on a fresh clone of commit 98c93ac (2026-12-23), with the procedure change: every figure equal to those of runs A and T |
 
-The oxide margin is negative because the common-mode loop drives its refresh switches 0.4 V below ground while the OTA's first stage is still off in start-up, so those switches see 2.1 V from gate to drain for a few hundred nanoseconds. In steady operation no device sees more than VDD. doc/failures.md gives the attempts made on it.
+The table above comes from the design before the power-down sequence, the bootstrap turn-off at any input and the extracted switches block, and was not rerun as a whole on this revision. The runs of this revision (`signoff sim signoff/hawtrak.toml BENCH --corner C`, 2026-12-23) give the following figures.
+
+| Parameter | Figure | Corner | Limit | View |
+|---|---|---|---|---|
+| Bootstrap turn-off before the other phase's switch, inputs 30 mV from either rail | 0.37 to 0.68 ns | every corner | at least 0.3 ns | both blocks extracted |
+| Held error over a full-scale staircase | 0.32 / 0.56 mV | tt / ss_cold | at most 1 mV | both blocks extracted |
+| Output common mode from VCM | 7.1 / 20.9 mV | tt / ss_cold | at most 20 mV (missed at ss_cold) | both blocks extracted |
+| RDY after the supply ramp | 0.90 to 1.65 us | tt, ss_cold, ff_cold | at most 5 us | schematic |
+| Supply current in power-down, clocks running | 0.032 uA | tt | at most 1 uA | schematic |
+| Held offset within 0.1 mV after PD falls | 1.25 / 1.75 us | tt / ss_cold | at most 5 us | schematic |
+| First in-range sample after an overload, against the same sample without it | 0.077 mV | tt | at most 0.25 mV (0.27 and 0.45 mV at ss_hot and ff_cold before the sequencer) | schematic |
+| Oxide and drain-source margin, every state | -493 mV | tt | at least 0 mV (missed) | schematic |
+
+The oxide margin is still negative. The start-up overstress is gone, because the macro is parked until RDY, and what is left comes from the edges of an overload (the bootstrap's H above VDD with its input near VSS, the common-mode loop's refresh switches while the outputs clip) and from the ready counter's flip-flops. The stress bench's log names the worst device of each state (supply ramp, parked, running, overload, power-down, mode change) and doc/failures.md gives the attempts made.
 
 ## Typical curves
 
@@ -138,7 +151,7 @@ The code is searched at 27 C and 1.8 V. Run T held the chosen codes within 0.53 
 
 ## Model
 
-model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors by the model bench at each corner (`signoff sim signoff/hawtrak.toml model --corner C` on 2026-12-23, the same figures as run A's model bench).
+model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins, PD and RDY among them: RDY rises a set number of P1 rising edges (four) after the supply is up with PD low, and while the model is parked it holds its outputs at VCM. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors by the model bench at each corner (`signoff sim signoff/hawtrak.toml model --corner C` on 2026-12-23, the same figures as run A's model bench).
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -157,6 +170,6 @@ The parameters are those of the nominal part, without mismatch. On 4096-sample r
 
 ![Drawn blocks](datasheet_layout.png)
 
-The sampler core (248.6 by 81.1 um) holds both bootstrapped switches and the sampling capacitors, ten 200 fF MIM units a side in a common-centroid array inside a ring of dummies, with both switches mirrored about the array's axis. The switches block (365.9 by 55.9 um) holds the flip bootstraps, the top-plate switches, the clock buffers and the output reset, also mirrored about its axis. The OTA, the common-mode loop, the bias and the trim DAC are delivered as schematics. The register is hardened separately by the kit's stock OpenROAD flow (flow/).
+The sampler core (251.8 by 81.1 um) holds both bootstrapped switches and the sampling capacitors, ten 200 fF MIM units a side in a common-centroid array inside a ring of dummies, with both switches mirrored about the array's axis. The switches block (369.1 by 55.9 um) holds the flip bootstraps, the top-plate switches, the clock buffers and the output reset, also mirrored about its axis. The OTA, the common-mode loop, the bias and the trim DAC are delivered as schematics. The register is hardened separately by the kit's stock OpenROAD flow (flow/).
 
 The pictures on this page are drawn by doc/plots.py from the run folders named above (`make plots`).
