@@ -294,7 +294,7 @@ The plan's second review (its findings 18 and 19), the runs of the design before
      - Found in simulation: an input stepped to a rail dipped VTP to 0.61 V, the ready detector tripped and a running macro parked (tt).
      - high
      - The VTP sense reads VTP through a 200 ns low-pass.
-     - ``stress`` (overload state must stay out of the parked state).
+     - ``stress``: its log gives the span of each state, and the parked state must not fall inside the overload cases. This is read from the log, not gated.
    * - 43
      - Found in simulation: the kick still opens the boost path at mid inputs, and the extracted wiring on H left the input switch on at 0.9 V (ss_cold, extracted).
      - high
