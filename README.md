@@ -172,6 +172,6 @@ Magic's sky130 extraction gives no well diodes, so neither extracted block carri
 
 ## Notes
 
-- Before the power-down sequence, one sfdr run at tt with the extracted sampler took 539 CPU-seconds (132 clock periods, about 4.1 s a period). With the sequencer and both drawn blocks extracted a 20 ps step costs about 5.4 ms at tt (a 1.6 us supply-ramp run, 81,163 time points, 437 s), about three times as much, so the benches that run several microseconds (function, sfdr, powerup, wake, startup, recovery and the stress bench's first run) take 40 ps steps, under half the clock edges' 100 ps. The trim procedure has always used 100 ps.
+- Before the power-down sequence, one sfdr run at tt with the extracted sampler took 539 CPU-seconds (132 clock periods, about 4.1 s a period). With the sequencer and both drawn blocks extracted a 20 ps step costs about 5.4 ms at tt (a 1.6 us supply-ramp run, 81,163 time points, 437 s), about three times as much. A trial of 40 ps steps in the benches that run several microseconds was slower, not faster (the function and sfdr runs of a fresh-clone run were still running after 22 minutes, against about 14 minutes at 20 ps), so those benches keep 20 ps. The stress bench's runs take 40 and 50 ps steps.
 - The design's failures and their fixes are kept in doc/failures.md, and the design review's findings in doc/design_review.rst.
 - Five planted faults, each a patch in tests/faults/ that sign-off applies to a copy, must be caught: the bias start-up injector left open (startup row), the bias core's power-down tied off so that the core runs in power-down (power_down_current row), the Miller capacitors wired past their nulling resistors (phase_margin row) and the trim register reset to code 0 (logic_bench row) in signoff/hawtrak.toml, and a Cs unit of the P half drawn on the N side's nets in signoff/sampler.toml (lvs).
