@@ -45,7 +45,7 @@ XMN5 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * power-down: core at its zero-current state, start-up off, every level at its off rail
 * XMSP is off in power-down, so XMDS holds SU and the injector XMS3 low. XMDT is
-* weak, so that VTP and the top plates fall over a few hundred nanoseconds, which
+* weak, so that VTP, with its 9 pF, and the top plates fall over a few microseconds, which
 * the park hold on the bottom plates can follow.
 XMDN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
