@@ -66,7 +66,7 @@ while t < 2
   reset
   option temp=$&tempc
   save v(outp) v(outn)
-  tran 20p $&tstop
+  tran 100p $&tstop
   let outd = v(outp) - v(outn)
   meas tran offset find outd at=$sample_time
   set tplot = $curplot
@@ -81,7 +81,7 @@ while t < 2
     let vth0 = @{$device}[delvto]
     let shifted = vth0 + shift[k]
     alter @{$device}[delvto] = $&shifted
-    tran 20p $&tstop
+    tran 100p $&tstop
     let outd = v(outp) - v(outn)
     meas tran offset find outd at=$sample_time
     set tplot = $curplot

@@ -22,7 +22,7 @@ RIN inns inn 500
 
 .csparam t1={nwarm*per}
 .csparam t2={(nwarm+nmeas)*per}
-.tran 20p {(nwarm+nmeas)*per}
+.tran 100p {(nwarm+nmeas)*per}
 .control
 set num_threads=1
 op

@@ -26,7 +26,7 @@ RIN inns inn 500
 
 .csparam t0={t0}
 .csparam per={per}
-.tran 20p {t0+3*per}
+.tran 100p {t0+3*per}
 .control
 set num_threads=1
 op
@@ -35,7 +35,7 @@ alterparam cmcic = $&vbcm
 reset
 save v(outp) v(outn)
 let tstop = t0 + 3*per
-tran 20p $&tstop
+tran 100p $&tstop
 let outd = v(outp) - v(outn)
 
 * keep the step response for the datasheet

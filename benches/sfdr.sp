@@ -24,7 +24,7 @@ RIN inns inn 500
 
 .csparam per={per}
 .csparam nsamples={nwarm+nrec}
-.tran 20p {(nwarm+nrec)*per}
+.tran 100p {(nwarm+nrec)*per}
 .control
 set num_threads=1
 op
