@@ -24,7 +24,7 @@ BOOTSTRAP = [
     ("XMNHC", "nfet", 2.0, 0.15, 1, "H", "VDD", "HC", "VSS", "sub"),
     ("XMNH", "nfet", 2.0, 0.15, 1, "HC", "CKL", "CB", "VSS", "sub"),
     ("XMHCP", "pfet", 0.42, 0.15, 1, "HC", "CKL", "VDD", "VDD", "cascode"),
-    ("XMKBN", "nfet", 0.42, 2.0, 1, "KB", "CKL", "VSS", "VSS", "kick"),
+    ("XMKBN", "nfet", 0.42, 1.0, 1, "KB", "CKL", "VSS", "VSS", "kick"),
     ("XMNB", "nfet", 0.6, 0.15, 1, "CB", "CKB", "VSS", "VSS", "sub"),
     ("XMNBD", "nfet", 4.0, 0.15, 2, "CB", "CKD", "VSS", "VSS", "sub"),
     ("XMKN", "nfet", 2.0, 0.15, 1, "CKL", "CKB", "VSS", "VSS", "sub"),

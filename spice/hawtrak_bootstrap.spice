@@ -37,13 +37,16 @@ XMNI CB G IN CB sky130_fd_pr__nfet_01v8 w={wbranch/2} l=0.15 ad={0.145*wbranch} 
 
 * H steps with CKB through the kick capacitor, so the boost path opens before G falls.
 * The kick is set between the boost less |Vtp| and the boost, so XMPS opens and H stays near CT.
-* KB rises fast and falls over about 1 ns through a long nfet, so at the start of
-* track XMNH holds H near CB instead of letting the kick pull it below ground.
-* At l = 4 the nfet's channel charge kicked KB above VDD as CKL rose.
+* KB rises fast and falls slowly through a long nfet, so at the start of track
+* XMNH holds H near CB instead of letting the kick pull it below ground.
+* At l = 4 the nfet's channel charge kicked KB above VDD as CKL rose. At l = 2 its
+* triode tail still pulled H through XCK at the sampling instant, and the charge that
+* H takes back comes from IN through the source resistance: 2.2 uA at ss_hot, a gain
+* error of 1.1e-3. At l = 1 the tail is over well before the sampling instant.
 XCK H KB sky130_fd_pr__cap_mim_m3_1 w={kside} l={kside}
 * XCKB keeps KB inside the rails when H moves fast, so XMKBP is wide enough to charge it.
 XMKBP KB CKL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKBN KB CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKBN KB CKL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCKB KB VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * H follows IN in track and CT in hold

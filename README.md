@@ -172,6 +172,6 @@ Magic's sky130 extraction gives no well diodes, so neither extracted block carri
 
 ## Notes
 
-- Before the power-down sequence, one sfdr run at tt with the extracted sampler took 539 CPU-seconds (132 clock periods, about 4.1 s a period). With the sequencer and both drawn blocks extracted a 20 ps step costs about 5.4 ms at tt (a 1.6 us supply-ramp run, 81,163 time points, 437 s), about three times as much. A trial of 40 ps steps in the benches that run several microseconds was slower, not faster (the function and sfdr runs of a fresh-clone run were still running after 22 minutes, against about 14 minutes at 20 ps), so those benches keep 20 ps. The stress bench's runs take 40 and 50 ps steps.
+- Time step. The long transient benches (function, sfdr, power, powerup, startup, wake, recovery, settling, offset_drift) take at most 100 ps a step; the bootstrap bench keeps 10 ps for its turn-off timing and the stress bench 40 and 50 ps for its peaks. A profile on 2026-12-23 (the function deck with 20 warm periods, `signoff sim` at tt, both drawn blocks extracted, one ngspice thread) took 325 s at 20 ps (83,974 points), 148 s at 50 ps and 89 s at 100 ps (20,688 points); the nine held levels agreed within 1 uV and the output common mode within 0.09 mV of the 20 ps run once the macro ran. About two thirds of the time is device evaluation (matrix load 214 of 325 s), and the sequencer's 180 transistors are a third of the macro's 514 extracted ones. An earlier note that 40 ps ran slower than 20 ps came from two fresh-clone runs sharing the machine with other runs, and the profile does not bear it out.
 - The design's failures and their fixes are kept in doc/failures.md, and the design review's findings in doc/design_review.rst.
 - Five planted faults, each a patch in tests/faults/ that sign-off applies to a copy, must be caught: the bias start-up injector left open (startup row), the bias core's power-down tied off so that the core runs in power-down (power_down_current row), the Miller capacitors wired past their nulling resistors (phase_margin row) and the trim register reset to code 0 (logic_bench row) in signoff/hawtrak.toml, and a Cs unit of the P half drawn on the N side's nets in signoff/sampler.toml (lvs).
