@@ -20,8 +20,10 @@
 
 * transient reference: the macro itself, zero input, for the hold-phase levels;
 * dclaw stays 0 through the transient so the DC paths below hold fixed levels
-VDD vdd 0 {vdd}
-VCM vcm 0 {vcm}
+* The macro is unpowered once the levels are taken (hon = 1), so the hold-phase
+* operating point and the AC and noise runs carry only the hold-phase circuit.
+VDD vdd 0 {(1-hon)*vdd}
+VCM vcm 0 {(1-hon)*vcm}
 RIP vcm inp 500
 RIN vcm inn 500
 .ic v(xdut.cmc)={cmcic} v(outp)={vcm} v(outn)={vcm}
@@ -49,6 +51,41 @@ XCBN yn vcmh sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * gate turns the switch half on in the operating point; they are discharged there.
 RGP xb_samp.gp 0 10Meg noisy=0
 RGN xb_samp.gn 0 10Meg noisy=0
+* The macro's levels at the end of a hold, set by hold_levels.inc, are the starting
+* point of the hold-phase operating point. Without them, gmin and source stepping both
+* failed at ss_cold; with only the bias lines seeded it still failed, and with only the
+* input bootstraps seeded it landed 272 mV from the transient's. In order: bias lines,
+* start-up nodes, OTA, trim DACs, top plates.
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0 ns26=0 ns27=0 ns28=0
+.nodeset v(vbn)={ns0}
++ v(vbp)={ns1}
++ v(vbcn)={ns2}
++ v(vbcp)={ns3}
++ v(vtp)={ns4}
++ v(vbt)={ns5}
++ v(xb_bias.su)={ns6}
++ v(xb_bias.sup)={ns7}
++ v(xb_bias.rs)={ns8}
++ v(xb_ota.x1a)={ns9}
++ v(xb_ota.x1b)={ns10}
++ v(xb_ota.tail)={ns11}
++ v(xb_ota.r)={ns12}
++ v(xb_ota.pa)={ns13}
++ v(xb_ota.pb)={ns14}
++ v(trp)={ns15}
++ v(trn)={ns16}
++ v(vbcm)={ns17}
++ v(cmc)={ns18}
++ v(xb_trim.gr)={ns19}
++ v(xb_trim.at)={ns20}
++ v(xb_trim.da)={ns21}
++ v(rtb)={ns22}
++ v(xr_trim.gr)={ns23}
++ v(xr_trim.at)={ns24}
++ v(xr_trim.da)={ns25}
++ v(rtr)={ns26}
++ v(tp)={ns27}
++ v(tn)={ns28}
 LTP tp tpdc 1G
 LTN tn tndc 1G
 LCMC cmc cmcdc 1G

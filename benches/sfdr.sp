@@ -5,7 +5,10 @@ Hawtrak SFDR: coherent tone at 63/128 of fs, 128 held samples
 .include benches/ready.inc
 .param fclk=20e6
 .param tclk=0
-.param nwarm=4
+* The gain settles over about 7 periods from the operating point (VTP with its 9 pF and
+* the common-mode loop), so 36 periods pass before the record: with 4, the first samples
+* carried 0.6% of gain error and the spectrum a -67.7 dBc skirt next to the tone (ss_hot).
+.param nwarm=36
 .param nrec=128
 .param fin={63*fclk/128}
 .param cmcic=0.5
@@ -43,6 +46,6 @@ while k < nsamples
   echo "held_sample $&k $&heldk"
   let k = k + 1
 end
-echo "sfdr_setup periods=132 warmup=4 bin=63"
+echo "sfdr_setup periods=164 warmup=36 bin=63"
 .endc
 .end

@@ -15,6 +15,10 @@ XMB4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 * With PD on XMS1's long gate, or with SUP left low in power-down, the long channel's
 * charge kicked SU about 0.45 V below ground when PD fell.
 XMS1 SUP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XCSUP holds SUP to VDD while the supply is still below both pfets' thresholds. SUP
+* had only their reverse-biased junctions then, and the stress bench drove it to -5.1 V
+* (tt) in the ramp; with 32 fF it stays between VSS and VDD.
+XCSUP SUP VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMSP SU PD SUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS3 VBP SU VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -172,3 +172,21 @@ The first powerup and wake runs at tt counted 4829 and 4288 time points with RDY
 ## Startup bench read its working level during the OTA start
 With the sequencer, the startup bench at tt reported 1000 us (no working current). It read its working level of V(RS) at 1.2 us of a supply-ramp run, 12 ns after HALT fell, while the OTA's start kicked the core 1.2% high (0.1082 V against 0.1068 V running). In operation each P1 edge also kicks it about 1% low for a moment, so the runs from the zero-current state stayed more than 2% from that level to their end. Fix: the ramp run lasts 3 us and the working level is the mean over its last ten periods. The bench then gives 1.05 us at tt, set by the OTA's start when the macro leaves park, with the core itself within 2% from about 0.5 us.
 
+
+## Gain error from the kick's tail at the sampling instant
+With both drawn blocks extracted the function bench held 0.75 mV of error at ss_hot and the settling bench 0.082% (0.016% before the bootstrap's turn-off was rebuilt). The error did not shrink when the held value was read up to 8 ns earlier, so it is a gain error, not slow settling. `signoff sim signoff/hawtrak.toml settling --corner ss_hot --schematic` on earlier commits gave 0.0094% for the design before the turn-off change, 0.050% with the hold-phase pull-up of H and the one-sided kick, and 0.057% with the 6.5 um kick capacitor. Deleting XMNHU did not change it; a 4.5 um kick capacitor in the input bootstraps alone took it to 0.019%. A deck of the bench with the pins saved showed why: at the sampling instant INP and INN still drew 2.2 uA on the high side and 1.2 uA on the low side. KB falls through XMKBN (0.42/2), whose triode tail lasts tens of nanoseconds at ss_hot, and through XCK it keeps pulling H, which takes the charge back from IN through the 500 ohm source. That input current differs with the level, which is a gain error of about 1.1e-3.
+
+Fix: XMKBN 0.42/1. Settling at 20 MS/s went from 0.082% to 0.049% at ss_hot and from 0.061% to 0.024% at ss_cold (both blocks extracted), and the extracted bootstrap bench gives turn-off margins of 0.37, 0.50, 0.58 and 0.66 ns at ss_cold, ss_hot, tt and ff_cold, with oxide margins of -169 to -227 mV as before. Three other trials were not kept. At l = 0.5 the settling bench gave 0.011% on the schematic, but the bootstrap bench's oxide margin at ss_cold fell from -103 to -186 mV. A second, short pull-down on KB switched in by CKD, through a series nfet on CKL so that it never fights the turn-off, gave 0.0098% but -213 mV, because it comes about a nanosecond into track and pulls H below CB (XMPS 1.91 V from gate to source). At l = 1.5 the oxide margin was unchanged and the settling bench gave 0.042%. At l = 1 the schematic bootstrap bench gives -127 mV at ss_cold (-103 mV before) and -153 mV at ff_cold (-159 mV before).
+
+What is left comes from the extraction. Each extracted block adds about 0.015% at ss_cold (settling bench: 0.032% with both blocks on their schematic, 0.047% with the sampler extracted, 0.046% with the switches block extracted). The top plates couple to nodes that move with the signal between the sampling instant and the end of hold: 0.22 fF to OUTP and about as much to H and CB of the flip bootstrap in the switches block, and 0.45 fF from TOPN to CTN in the sampler. A trial with 1 fF from each top plate to its output on the schematic moved the settling bench from 0.032% to 0.059%, so these tenths of a femtofarad account for it. A shield between the top plates and those nodes is not drawn yet.
+
+The extracted switches block also starts the hold about 1.9 ns later than its schematic at ss_cold, which the 40 MS/s settling row shows (7.38% against 1.31%): CKL of each flip bootstrap carries 57.6 fF of wiring, 11 fF of it to CKD, so it rises about three times slower, and Q2B falls 0.4 ns later. A trial with XMKP 4 um in the flip bootstraps and XI11 at twice its width gave 4.77%, and 3.73% with the flip branch at 3 um. It was not kept, since it does not move the 20 MS/s figure, and it is left for the 40 MS/s mode.
+
+## Start-up node driven to -5 V in the ramp
+The fresh-clone run on 45634c5 gave oxide margins of -4.2 to -4.5 V and reverse junction margins of -2.5 to -2.6 V at every corner, all at XMS1 in the supply ramp. Moving the power-down switch XMSP next to SU had left SUP between two pfets whose gates sit at VSS and PD, with nothing but their reverse-biased junctions to VDD while the supply is below their thresholds, and a 300 ns cut of the stress bench at tt showed SUP falling to -5.1 V at 124 ns. Fix: XCSUP, 32 fF from SUP to VDD; the same cut then keeps SUP between 0 and 1.49 V.
+
+## Hold-phase operating point at ss_cold
+In the same run the stability bench and the model bench's noise deck stopped at ss_cold: the hold-phase operating point failed gmin stepping, source stepping and the transient operating point, which voided every stability row there and, through phase_margin, the miller_zero_shorted fault. `signoff sim signoff/hawtrak.toml stability --corner ss_cold --schematic` on earlier commits converged up to a57a209 and failed from the power-down switch move on; moving that switch back did not mend it on the current design, and neither did unpowering the macro once its levels are taken, so the hold-phase circuit alone had lost its way to the solution. Fix: hold_levels.inc hands the macro's levels at the end of a hold (bias lines, start-up nodes, OTA nodes, trim DAC reference loop, top plates) to hold_ac.inc as a .nodeset for the hold-phase circuit, and the macro is unpowered while the hold-phase circuit runs. The bench then met every stability row at ss_cold on the schematic (differential margin 92.5 deg, operating point 1.55 mV from the transient).
+
+## SFDR record started before the gain settled
+The fresh-clone run on 45634c5 gave 67.7 dB of SFDR at ss_hot (80.4 dB on the design before the power-down sequence), with the worst spur in bin 62, next to the tone. A sine fitted to the later samples left residuals that alternate in sign and shrink by about 0.87 a sample, from 2.8 mV in the first recorded sample to about 20 uV after 40: the gain settles over about 7 periods from the operating point, with VTP's 9 pF and the common-mode loop, and the 4-period warm-up let that transient into the record. Fix: 36 periods of warm-up before the 128 recorded samples.
