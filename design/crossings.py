@@ -49,7 +49,7 @@ def table(corner, out):
 def report(out, codes):
     text = ["# Crossings", "",
             "Written by design/crossings.py (`make crossings`) from the runs it names; do not edit by hand.",
-            "Every figure is from the macro as signoff/hawtrak.toml simulates it, with the sampler extracted and every other block as schematic.",
+            "Every figure is from the macro as signoff/hawtrak.toml simulates it, with both drawn blocks (the sampler and the switches) extracted and every other block as schematic.",
             "Each crossing ran the benches " + ", ".join(BENCHES) + " once.", ""]
     for corner in CORNERS:
         text += [f"## {corner}", "", f"{WHAT[corner]}.", "",
