@@ -51,24 +51,40 @@ The datasheet, doc/datasheet.md, is the user guide to the macro.
 
 ### This revision
 
-This revision adds the power-down sequence, the bootstrap turn-off at any input and the switches block extracted in the macro's rows. The figures below come from `signoff sim signoff/hawtrak.toml BENCH --corner C` runs made while it was built (2026-12-23), each on the view named. The table under "Previous revision" is from the design before these changes and was not rerun as a whole.
+This revision adds the power-down sequence, the bootstrap turn-off at any input and the switches block extracted in the macro's rows. Run C is `bash .ci/run` on a fresh clone of commit bfe5547 (2026-12-24): the whole `signoff run` of signoff/hawtrak.toml with both drawn blocks (sampler and switches) extracted in every row and every other block on its schematic, and of signoff/sampler.toml. It ended SIGNOFF OPEN for signoff/hawtrak.toml, every failing row listed in signoff/pending, with the four planted faults caught, and SIGNOFF PASS for signoff/sampler.toml (sampling 88.2 to 100.8 dB, the crossed Cs unit caught by LVS); the whole run took 77 minutes on eight cores. Worst is over tt, ss_hot, ss_cold and ff_cold, and over 30 mismatch samples for the trim rows. The table under "Previous revision" is the design before these changes.
 
-| Figure (row) | Limit | Figure | Where | View | Status |
-|---|---|---|---|---|---|
-| Bootstrap turn-off before the other phase, inputs 30 mV from either rail (bootstrap_turnoff) | at least 0.3 ns | 0.37 / 0.59 / 0.44 / 0.68 ns | ss_cold / tt / ss_hot / ff_cold | both blocks extracted | met |
-| Held error, full-scale staircase (function) | at most 1 mV | 0.32 / 0.56 mV | tt / ss_cold | both blocks extracted, 20 ps steps | met |
-| Output common mode from VCM (output_common_mode) | at most 20 mV | 7.1 / 20.9 mV | tt / ss_cold | both blocks extracted | missed at ss_cold, listed |
-| RDY after the ramp (ready_time) | at most 5 us | 1.15 / 1.65 / 0.90 us | tt / ss_cold / ff_cold | schematic, before the last power-down fixes | met |
-| RDY high with the bias off (ready_after_bias, ready_in_power_down) | 0 | 0 | tt, ss_cold, ff_cold | schematic | met |
-| Supply current in power-down, clocks running (power_down_current) | at most 1 uA | 0.032 uA | tt | schematic | met |
-| Held offset settled after PD falls (wake_offset_settling) | at most 5 us | 1.25 / 1.75 us | tt / ss_cold | schematic | met |
-| First in-range sample after an overload (recovery) | at most 0.25 mV | 0.077 mV | tt | schematic | met at tt; 0.27 and 0.45 mV at ss_hot and ff_cold before the sequencer, listed |
-| Oxide and drain-source margin, every state (oxide_stress) | at least 0 mV | -493 mV | tt | schematic | missed, listed |
-| Forward bias outside the ramp (junction_forward_bias_operation) | at most 300 mV | 491 mV | tt | schematic | missed, listed |
+| Figure (row) | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Held error, full-scale staircase (function) | at most 1 mV | 0.41 mV (0.16 mV at tt) | ss_hot | met |
+| SFDR, 63/128 fs tone, 128 samples after 36 warm-up periods (sfdr) | at least 60 dB | 86.9 dB | ss_hot | met |
+| Settling error, 1 V step, 20 MS/s (settling) | at most 0.1 % | 0.049 % | ss_hot | met |
+| Settling error at 40 MS/s (settling_40msps, stretch) | at most 0.1 % | 6.33 % | ss_cold | missed, stretch |
+| Trimmed offset (trimmed_offset) | at most 1 mV | 0.53 mV | ss_hot, sample 9 | met |
+| Trim range (trim_range) | at least 15 mV | 15.95 mV | ss_hot, sample 1 | met |
+| Differential / common-mode phase margin | at least 55 deg | 83.4 / 110.1 deg | ff_cold / ss_cold | met |
+| Bias start-up (startup) | at most 5 us | 1.36 us | ss_hot | met |
+| SNR at 85 C (snr) | at least 66 dB | 66.14 dB | ff_cold | met |
+| Power at tt (power) | at most 4.5 mW | 4.43 mW | tt | met |
+| Oxide and drain-source margin, every state (oxide_stress) | at least 0 mV | -228 mV | ff_cold | missed, listed |
+| Reverse junction margin (junction_stress) | at least 0 mV | 353 mV | ss_cold | met |
+| Model against transistors (model_agreement) | at most 0.5 mV | 0.082 mV | ss_hot | met |
+| Logic bench, reset, setup and hold slack, router | 0 / 0 / 0 ns / 0 ns / 0 | 0 / 0 / 37.2 ns / 0.142 ns / 0 | | met |
+| Output common mode from VCM (output_common_mode) | at most 20 mV | 20.7 mV (7.0 mV at tt) | ss_cold | missed, listed |
+| Forward bias in the supply ramp (junction_forward_bias) | at most 300 mV | 696 mV | ss_cold | missed, listed |
+| Forward bias outside the ramp (junction_forward_bias_operation) | at most 300 mV | 397 mV | ff_cold | missed, listed |
+| First in-range sample after an overload (recovery) | at most 0.25 mV | 0.335 mV (0.261 mV at ss_hot) | ff_cold | missed, listed |
+| Bootstrap turn-off before the other phase, inputs 30 mV from either rail (bootstrap_turnoff) | at least 0.3 ns | 0.37 ns | ss_cold | met |
+| RDY after the ramp (ready_time) | at most 5 us | 1.65 us | ss_cold | met |
+| RDY high with the bias off or in power-down (ready_after_bias, ready_in_power_down) | 0 | 0 | | met |
+| Supply current in power-down, clocks running (power_down_current) | at most 1 uA | 0.037 uA | tt | met |
+| Held offset settled after PD falls (wake_offset_settling) | at most 5 us | 1.75 us | ss_cold | met |
+| Held offset and output common mode settled after the ramp (offset_settling, powerup_common_mode) | at most 5 us | 1.65 / 1.85 us | ss_cold | met |
+| Output common mode from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.90 us | ss_cold | met |
+| Hold-phase operating point, stage 1 CM margin, reference loop margin and accuracy, tail headroom, trim step ratio | 20 mV / 55 deg / 55 deg / 5 mV / 50 mV / 5 % | 3.3 mV / 94.0 deg / 65.5 deg / 1.47 mV / 62 mV / 2.15 % | | met |
 
-The planted power-down fault (bias core's power-down tied off) gave 188.8 uA in power-down at tt against the 1 uA row. make crossings was not run on this revision, so doc/crossings.md still shows the design before it.
+The stress bench runs the ramp with the clocks from t = 0, stopped in track and stopped in hold, full-scale levels, each input at each rail singly and together, and PD raised and lowered while clocked, and its log names the worst device of each state; signoff/pending names the devices left over the supply. The planted power-down fault (bias core's power-down tied off) gave 188.8 uA in power-down at tt against the 1 uA row in a `signoff sim` on a copy, and run C caught it with the other three faults. make crossings was not run on this revision, so doc/crossings.md still shows the design before it.
 
-CPU time of one run of each bench at tt, one ngspice thread, at 20 ps steps on the schematic unless stated: powerup 1068 s, wake 1261 s, function 1162 s, startup 1043 s, stress about 950 s (three runs, 40 and 50 ps steps), recovery 440 to 512 s (before the sequencer), power 128 s, stability about 120 s, noise 119 s, settling at 20 and 40 MS/s together 95 s, bootstrap 51 s (schematic), sampling in signoff/sampler.toml 496 to 533 s a corner (both blocks extracted).
+Time of one run of each bench at tt in run C, one ngspice thread a run with up to eight runs at once on eight cores (the first half hour shared the machine with a second job), both drawn blocks extracted: stress 978 s (three runs, 40 and 50 ps steps), sfdr 786 s, function 676 s, wake 515 s, recovery 481 s, powerup 453 s, startup 429 s, model 246 s, trim about 210 s a mismatch sample, stability 167 s, bootstrap 144 s, noise 101 s, power 60 s, flow 60 s, settling at 20 and 40 MS/s 61 s together.
 
 ### Previous revision
 
@@ -112,7 +128,7 @@ The project's own rows:
 | Output common mode within 5 mV from uncharged CMFB and either rail (cm_startup) | at most 5 us | 1.75 us | ss_cold | A | met |
 | Junction forward bias over both phases and the ramp (junction_forward_bias) | at most 300 mV | 650 mV | ss_cold | A | missed, listed in signoff/pending |
 
-The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23 before the trim DAC's units became lvt pfets. There, every row that the corners meet is met at the crossings too, except the output common mode (22.2 mV) and the trim reference loop's margin (35 deg) at ss_low_rc. The latter came from a reference loop left with 11 dB of gain, which the lvt units mend: `signoff sim design/crossings.toml stability --corner ss_low_rc` then shows no peaking and RT within 0.20 mV of VCM (56.7 mV before), and the function bench at that crossing gives an output common mode of 22.9 mV, which stays listed in signoff/pending. make crossings has not been run again since. The oxide and forward-bias rows miss at the crossings as they do at the corners. The model's long records (4096-sample spectra, linearity, and the trim yield of 1000 parts) are in doc/model_records.md.
+The crossings are in doc/crossings.md, written by `make crossings` on 2026-12-23 before the trim DAC's units became lvt pfets. There, every row that the corners meet is met at the crossings too, except the output common mode (22.2 mV) and the trim reference loop's margin (35 deg) at ss_low_rc. The latter came from a reference loop left with 11 dB of gain, which the lvt units mend: `signoff sim design/crossings.toml stability --corner ss_low_rc` then shows no peaking and RT within 0.20 mV of VCM (56.7 mV before), and the function bench at that crossing gives an output common mode of 22.9 mV, which stays listed in signoff/pending. make crossings has not been run again since: a start on this revision, on 2026-12-24 beside the fresh-clone run, had not finished its first crossing after 33 minutes, about three and a half hours for all six, and was stopped, so doc/crossings.md still shows the design before the power-down sequence, the bootstrap turn-off at any input and the extracted switches block. The oxide and forward-bias rows miss at the crossings as they do at the corners. The model's long records (4096-sample spectra, linearity, and the trim yield of 1000 parts) are in doc/model_records.md.
 
 ## Commands
 
@@ -154,7 +170,7 @@ A code is loaded as five SCLK cycles with LOAD low and SDATA equal to bit 4 down
 
 ## Model
 
-model/hawtrak.sv is a real-number SystemVerilog model of the macro with the macro's ports. It models the offset and the trim DAC's transfer, the gain error, and the delay, slewing and single-pole settling of each hold, with seeded kT/C and OTA noise that `+noise=1` turns on. Its parameters are read from the file that `+params=FILE` names. The `model` bench (benches/model_bench.py) fits them to the transistors at each corner, writes them, and compares the model's held value with the transistors' on the full-scale step. model/params/ holds the files that `signoff sim signoff/hawtrak.toml model --corner C` wrote on 2026-12-23, whose figures run A repeats.
+model/hawtrak.sv is a real-number SystemVerilog model of the macro with the macro's ports. It models the offset and the trim DAC's transfer, the gain error, and the delay, slewing and single-pole settling of each hold, with seeded kT/C and OTA noise that `+noise=1` turns on. Its parameters are read from the file that `+params=FILE` names. The `model` bench (benches/model_bench.py) fits them to the transistors at each corner, writes them, and compares the model's held value with the transistors' on the full-scale step. model/params/ holds the files that the model bench wrote in run C (2026-12-24), one for each corner; the logic bench (`signoff sim signoff/hawtrak.toml logic`) was rerun on the new tt file and gave 0 failures and 0 unknown outputs. The model's long records in doc/model_records.md were made with the earlier files and were not rerun.
 
 ## Layout
 
@@ -166,7 +182,7 @@ The drawn core is hawtrak_sampler, 251.8 by 81.1 um. The 20 Cs units form a comm
 
 The switches block, hawtrak_switches, is 369.1 by 55.9 um. Each half holds a flip bootstrap and its 60 um top-plate switch, whose p-well TW is a second hole in the same deep n-well, and the two halves are mirror images about the block's axis. The clock inverters, the output reset gate and the TW pull-down sit between the halves, with the inverters' MIM loads above the routing tracks.
 
-signoff/sampler.toml holds both blocks to DRC in KLayout and Magic, to LVS and to the sampling row, which it simulates on both extracted layouts. signoff/hawtrak.toml simulates both blocks from their extracted layouts in every row of the macro. The extracted wiring is 27 fF on H and 21 fF on G of each input bootstrap, and 41 fF and 38 fF on each flip bootstrap. layout/sampler.py and layout/switches.py write the GDS, and layout/render.py writes the pictures.
+signoff/sampler.toml holds both blocks to DRC in KLayout and Magic, to LVS and to the sampling row, which it simulates on both extracted layouts. signoff/hawtrak.toml simulates both blocks from their extracted layouts in every row of the macro. The extracted wiring is 30 fF on H and 21 fF on G of each input bootstrap, and 44 fF and 38 fF on each flip bootstrap, whose local clock CKL carries 57 fF, 11 fF of it to CKD (read from the netlists that `signoff sim` extracted on 2026-12-24 for the stress runs). The flip bootstraps' slower CKL starts the hold about 1.9 ns later than on the schematic at ss_cold, which the 40 MS/s settling row shows, and the top plates' tenths of a femtofarad to nodes that move with the signal add about 0.015% of gain error for each extracted block (doc/failures.md). layout/sampler.py and layout/switches.py write the GDS, and layout/render.py writes the pictures.
 
 Magic's sky130 extraction gives no well diodes, so neither extracted block carries its p-well, deep n-well or n-well junctions, and the schematics leave them out, with the switches block's wire-load estimates, so that LVS matches. The stress bench checks every MOSFET's source, drain and body junctions. Those well junctions are never forward-biased by construction (TW is at or below VTP, the CB p-wells at or below VDD in a deep n-well at VDD, and each CT n-well at or above VSS), but their capacitance is missing from every simulation.
 

@@ -77,77 +77,69 @@ To load code D you send five SCLK cycles with LOAD low and SDATA equal to bit 4,
 
 ## Electrical characteristics
 
-Each figure is the least, typical and greatest value over the four corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.7 V and 85 C, ss_cold at 1.7 V and 0 C, ff_cold at 1.9 V and 0 C) and, for the trim rows, over 10 mismatch samples at each of tt, ss_hot and ff_cold. Typical is the tt value, or the median of the tt samples. The view says which netlist was simulated. "Extracted sampler" means the sampler core from its extracted layout with every other block on its schematic. The runs are listed after the table.
+Each figure is the least, typical and greatest value over the four corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.7 V and 85 C, ss_cold at 1.7 V and 0 C, ff_cold at 1.9 V and 0 C) and, for the trim rows, over 10 mismatch samples at each of tt, ss_hot and ff_cold. Typical is the tt value, or the median of the tt samples. Every figure is from run C, with both drawn blocks (the sampler and the switches block) simulated from their extracted layouts and every other block on its schematic.
 
-| Parameter | Min | Typ | Max | Limit | View | Run |
-|---|---|---|---|---|---|---|
-| Held error over a full-scale staircase, offset removed | 0.026 mV | 0.032 mV | 0.085 mV | at most 1 mV | extracted sampler | A |
-| SFDR, 63/128 fs tone, 1 Vpp, 128 samples | 80.4 dB | 90.2 dB | 98.0 dB | at least 60 dB | extracted sampler | A |
-| Sampler alone, SFDR on the bottom plates | 89.9 dB | 96.2 dB | 101.4 dB | at least 66 dB | sampler and switches extracted | A |
-| Settling error at the end of hold, 1 V step, 20 MS/s | 0.0035 % | 0.0035 % | 0.016 % | at most 0.1 % | extracted sampler | A |
-| Settling error at 40 MS/s (stretch) | 0.083 % | 0.34 % | 2.25 % | at most 0.1 % (missed, stretch) | extracted sampler | A |
-| Offset after trim, worst of 0 C, 85 C, 1.7 V and 1.9 V | 0.094 mV | 0.28 mV | 0.53 mV | at most 1 mV | extracted sampler | T |
-| Trim range, smaller half-range at the input | 15.49 mV | 17.13 mV | 18.26 mV | at least 15 mV | extracted sampler | T |
-| Differential loop phase margin | 83.0 deg | 85.4 deg | 89.2 deg | at least 55 deg | extracted sampler | A |
-| Common-mode loop phase margin | 107.4 deg | 110.6 deg | 110.8 deg | at least 55 deg | extracted sampler | A |
-| Bias start-up from the zero-current state | 0.41 us | 0.55 us | 0.69 us | at most 5 us | extracted sampler | A |
-| SNR at 85 C, .noise estimate plus sampled kT/C | 66.17 dB | 66.38 dB | 66.52 dB | at least 66 dB | extracted sampler | A |
-| Supply power, 1.8 V, 20 MS/s, tt | | 4.22 mW | | at most 4.5 mW | extracted sampler | A |
-| Oxide and drain-source margin, full-scale input | -404 mV | -269 mV | -269 mV | at least 0 mV (missed) | extracted sampler | A |
-| Reverse junction margin, full-scale input | 575 mV | 770 mV | 1002 mV | at least 0 mV | extracted sampler | A |
-| Model against transistors, full-scale step | 0.0021 mV | 0.011 mV | 0.156 mV | at most 0.5 mV | model and extracted sampler | A |
-| Failed checks of the logic testbench | | 0 | | 0 | RTL | A |
-| Unknown outputs after reset | | 0 | | 0 | RTL | A |
-| Setup slack, slow and fast corners, 5% derate | | 37.2 ns (slow) | | at least 0 ns | routed register | A |
-| Hold slack, slow and fast corners, 5% derate | | 0.142 ns (fast) | | at least 0 ns | routed register | A |
-| Violations left by the router | | 0 | | 0 | routed register | A |
+| Parameter | Min | Typ | Max | Limit |
+|---|---|---|---|---|
+| Held error over a full-scale staircase, offset removed | 0.159 mV | 0.159 mV | 0.411 mV | at most 1 mV |
+| SFDR, 63/128 fs tone, 1 Vpp, 128 samples | 86.9 dB | 90.8 dB | 98.3 dB | at least 60 dB |
+| Sampler alone, SFDR on the bottom plates | 88.2 dB | 91.5 dB | 100.8 dB | at least 66 dB |
+| Settling error at the end of hold, 1 V step, 20 MS/s | 0.016 % | 0.016 % | 0.049 % | at most 0.1 % |
+| Settling error at 40 MS/s (stretch) | 0.13 % | 0.40 % | 6.33 % | at most 0.1 % (missed, stretch) |
+| Offset after trim, worst of 0 C, 85 C, 1.7 V and 1.9 V | 0.064 mV | 0.25 mV | 0.53 mV | at most 1 mV |
+| Trim range, smaller half-range at the input | 15.95 mV | 17.32 mV | 18.46 mV | at least 15 mV |
+| Differential loop phase margin | 83.4 deg | 85.3 deg | 89.8 deg | at least 55 deg |
+| Common-mode loop phase margin | 110.1 deg | 111.7 deg | 113.0 deg | at least 55 deg |
+| Bias start-up from the zero-current state | 0.38 us | 0.38 us | 1.36 us | at most 5 us |
+| SNR at 85 C, .noise estimate plus sampled kT/C | 66.14 dB | 66.34 dB | 66.47 dB | at least 66 dB |
+| Supply power, 1.8 V, 20 MS/s, tt | | 4.43 mW | | at most 4.5 mW |
+| Supply current in power-down, clocks running, tt | | 0.037 uA | | at most 1 uA |
+| RDY high after the supply ramp | 0.95 us | 1.15 us | 1.65 us | at most 5 us |
+| Held offset within 0.1 mV after the ramp | 0.75 us | 1.15 us | 1.65 us | at most 5 us |
+| Held offset within 0.1 mV after PD falls | 0.90 us | 1.30 us | 1.75 us | at most 5 us |
+| First in-range sample after an overload, against the same sample without it | 0.055 mV | 0.055 mV | 0.335 mV | at most 0.25 mV (missed at ss_hot and ff_cold) |
+| Bootstrap turn-off before the other phase's switch, inputs 30 mV from either rail | 0.37 ns | 0.58 ns | 0.66 ns | at least 0.3 ns |
+| Oxide and drain-source margin, every state | -228 mV | -227 mV | -184 mV | at least 0 mV (missed) |
+| Reverse junction margin, every state | 353 mV | 410 mV | 475 mV | at least 0 mV |
+| Model against transistors, full-scale step | 0.0038 mV | 0.0083 mV | 0.082 mV | at most 0.5 mV |
+| Failed checks of the logic testbench | | 0 | | 0 |
+| Unknown outputs after reset | | 0 | | 0 |
+| Setup slack, slow and fast corners, 5% derate | | 37.2 ns (slow) | | at least 0 ns |
+| Hold slack, slow and fast corners, 5% derate | | 0.142 ns (fast) | | at least 0 ns |
+| Violations left by the router | | 0 | | 0 |
 
-The project's own rows are met over the same corners: the output common mode stays within 17.0 mV of VCM (limit 20 mV), the held offset settles within 0.1 mV by 1.50 us after the supply ramp and the output common mode within 5 mV by 1.70 us (limit 5 us each), the stage 1 common-mode loop and the trim reference loop have at least 95.6 and 65.5 deg of margin (limit 55 deg), the trim reference node RT stays within 1.5 mV of VCM (limit 5 mV), and the trim step at the input is within 1.9% of the top-plate step times 1/beta (limit 5%), all in run A. The largest forward bias of any junction is 650 mV at ss_cold in the supply ramp, against the project's 300 mV row, which is missed and listed in signoff/pending. At the ss_low_rc crossing (ss devices, low resistance and capacitance, 0 C, 1.7 V) the output common mode reaches 22.9 mV, which is listed too.
+The project's own rows: the output common mode stays within 20.7 mV of VCM (7.0 mV at tt; limit 20 mV, missed at ss_cold and listed in signoff/pending), the output common mode settles within 5 mV by 1.85 us after the ramp and by 1.90 us from uncharged CMFB capacitors or either rail (limit 5 us), the stage 1 common-mode loop and the trim reference loop have at least 94.0 and 65.5 deg of margin (limit 55 deg), the trim reference node RT stays within 1.5 mV of VCM (limit 5 mV), the OTA tail keeps at least 62 mV above Vdsat in hold (limit 50 mV), and the trim step at the input is within 2.15% of the top-plate step times 1/beta (limit 5%). The largest forward bias of any junction is 696 mV at ss_cold in the supply ramp and 397 mV at ff_cold outside it, in an overload, against the project's 300 mV rows, which are missed and listed. At the ss_low_rc crossing (ss devices, low resistance and capacitance, 0 C, 1.7 V) the output common mode reached 22.9 mV on the design before this revision, which is listed too; the crossings were not rerun on this revision.
 
 | Run | What was run |
 |---|---|
-| A | `bash .ci/run` on a fresh clone of commit c6aa079 (2026-12-23): the whole `signoff run` of signoff/hawtrak.toml, with the sampler extracted and every other block on its schematic, and of signoff/sampler.toml, with both drawn blocks extracted |
-| T | `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold (2026-12-23), extracted sampler, after the procedure began to extend a trial whose held value still moves |
-| B | `bash .ci/run` on a fresh clone of commit 98c93ac (2026-12-23), with the procedure change: every figure equal to those of runs A and T |
+| T | `signoff sim signoff/hawtrak.toml trim --corner C` at tt, ss_hot and ff_cold (2026-12-23) on the design before this revision, extracted sampler; the model's trim yield below is drawn from its spread |
+| C | `bash .ci/run` on a fresh clone of commit bfe5547 (2026-12-24): the whole `signoff run` of signoff/hawtrak.toml, with both drawn blocks extracted in every row, and of signoff/sampler.toml; SIGNOFF OPEN for the macro, every failing row listed in signoff/pending, and SIGNOFF PASS for the sampler configuration |
 
-The table above comes from the design before the power-down sequence, the bootstrap turn-off at any input and the extracted switches block, and was not rerun as a whole on this revision. The runs of this revision (`signoff sim signoff/hawtrak.toml BENCH --corner C`, 2026-12-23) give the following figures.
-
-| Parameter | Figure | Corner | Limit | View |
-|---|---|---|---|---|
-| Bootstrap turn-off before the other phase's switch, inputs 30 mV from either rail | 0.37 to 0.68 ns | every corner | at least 0.3 ns | both blocks extracted |
-| Held error over a full-scale staircase | 0.32 / 0.56 mV | tt / ss_cold | at most 1 mV | both blocks extracted |
-| Output common mode from VCM | 7.1 / 20.9 mV | tt / ss_cold | at most 20 mV (missed at ss_cold) | both blocks extracted |
-| RDY after the supply ramp | 0.90 to 1.65 us | tt, ss_cold, ff_cold | at most 5 us | schematic |
-| Supply current in power-down, clocks running | 0.032 uA | tt | at most 1 uA | schematic |
-| Held offset within 0.1 mV after PD falls | 1.25 / 1.75 us | tt / ss_cold | at most 5 us | schematic |
-| First in-range sample after an overload, against the same sample without it | 0.077 mV | tt | at most 0.25 mV (0.27 and 0.45 mV at ss_hot and ff_cold before the sequencer) | schematic |
-| Oxide and drain-source margin, every state | -493 mV | tt | at least 0 mV (missed) | schematic |
-
-The oxide margin is still negative. The start-up overstress is gone, because the macro is parked until RDY, and what is left comes from the edges of an overload (the bootstrap's H above VDD with its input near VSS, the common-mode loop's refresh switches while the outputs clip) and from the ready counter's flip-flops. The stress bench's log names the worst device of each state (supply ramp, parked, running, overload, power-down, mode change) and doc/failures.md gives the attempts made.
+The oxide margin is still negative, by 0.18 to 0.23 V. The start-up overstress is gone, because the macro is parked until RDY, and what is left comes from local clocks of the bootstraps kicked past the rails (the CKD pull-up XMDP while running and in overloads, the kick inverter's pull-up XMKBP in overloads), from the ready counter's flip-flops and the park delay inverter in power-down and mode changes, and from the top-plate switch at ss_cold. The stress bench's log names the worst device of each state (supply ramp, parked, running, overload, power-down, mode change) and doc/failures.md gives the attempts made.
 
 ## Typical curves
 
 ![Held error over the staircase](datasheet_held_error.png)
 
-The held error over the nine-level staircase of the function bench, after the zero-input offset is removed, at each corner (run A).
+The held error over the nine-level staircase of the function bench, after the zero-input offset is removed, at each corner (run C).
 
 ![Spectrum of the sfdr record](datasheet_sfdr_spectrum.png)
 
-The spectrum of the 128 held samples of a 63/128 fs tone at ss_hot, the worst corner (run A). The transistors carry no noise in transient, so the floor is the circuit's own distortion and settling.
+The spectrum of the 128 held samples of a 63/128 fs tone at ss_hot, the worst corner (run C). The transistors carry no noise in transient, so the floor is the circuit's own distortion and settling.
 
 ![Step response and settling](datasheet_settling.png)
 
-The settling bench's -0.5, +0.5 and -0.5 V steps at tt, and the error of the +0.5 V hold against its end value (run A). The dashed line is 0.1 % of the step.
+The settling bench's -0.5, +0.5 and -0.5 V steps at tt, and the error of the +0.5 V hold against its end value (run C). The dashed line is 0.1 % of the step.
 
 ![Offset against trim code](datasheet_trim_offset.png)
 
-The offsets that the trim procedure measured at 27 C and 1.8 V for 10 mismatch samples at tt (run T). The shaded band is the 1 mV limit.
+The offsets that the trim procedure measured at 27 C and 1.8 V for 10 mismatch samples at tt (run C). The shaded band is the 1 mV limit.
 
 ## Trim procedure
 
 Each part is trimmed once in production. With both inputs tied to VCM through their source resistors and the clock running at 20 MS/s, the held output is the offset referred to the input, because the macro has unity gain. trim/hawtrak_trim_search.py measures the offset at codes 0, 31, 15 and 16, predicts the code that brings it nearest zero from the line through codes 0 and 31, and then measures that code and its neighbours, moving at most four times. It keeps the measured code with the smallest offset. You then load that code into the register as described under Trim interface. trim/README.md describes the procedure and its failure cases.
 
-The code is searched at 27 C and 1.8 V. Run T held the chosen codes within 0.53 mV of zero at 0 C, 85 C, 1.7 V and 1.9 V. On the model, the procedure trimmed 1000 parts drawn from the spread of run T at each of tt, ss_hot and ff_cold with a yield of 100%, and the worst offset at the five conditions was 0.72 mV (ff_cold, 1.7 V). doc/model_records.md gives that record.
+The code is searched at 27 C and 1.8 V. Run C held the chosen codes within 0.53 mV of zero at 0 C, 85 C, 1.7 V and 1.9 V. On the model, the procedure trimmed 1000 parts drawn from the spread of run T at each of tt, ss_hot and ff_cold with a yield of 100%, and the worst offset at the five conditions was 0.72 mV (ff_cold, 1.7 V). doc/model_records.md gives that record.
 
 ## Model
 
