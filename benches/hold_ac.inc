@@ -54,38 +54,18 @@ RGN xb_samp.gn 0 10Meg noisy=0
 * The macro's levels at the end of a hold, set by hold_levels.inc, are the starting
 * point of the hold-phase operating point. Without them, gmin and source stepping both
 * failed at ss_cold; with only the bias lines seeded it still failed, and with only the
-* input bootstraps seeded it landed 272 mV from the transient's. In order: bias lines,
-* start-up nodes, OTA, trim DACs, top plates.
-.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0 ns25=0 ns26=0 ns27=0 ns28=0
-.nodeset v(vbn)={ns0}
-+ v(vbp)={ns1}
-+ v(vbcn)={ns2}
-+ v(vbcp)={ns3}
-+ v(vtp)={ns4}
-+ v(vbt)={ns5}
-+ v(xb_bias.su)={ns6}
-+ v(xb_bias.sup)={ns7}
-+ v(xb_bias.rs)={ns8}
-+ v(xb_ota.x1a)={ns9}
-+ v(xb_ota.x1b)={ns10}
-+ v(xb_ota.tail)={ns11}
-+ v(xb_ota.r)={ns12}
-+ v(xb_ota.pa)={ns13}
-+ v(xb_ota.pb)={ns14}
-+ v(trp)={ns15}
-+ v(trn)={ns16}
-+ v(vbcm)={ns17}
-+ v(cmc)={ns18}
-+ v(xb_trim.gr)={ns19}
-+ v(xb_trim.at)={ns20}
-+ v(xb_trim.da)={ns21}
-+ v(rtb)={ns22}
-+ v(xr_trim.gr)={ns23}
-+ v(xr_trim.at)={ns24}
-+ v(xr_trim.da)={ns25}
-+ v(rtr)={ns26}
-+ v(tp)={ns27}
-+ v(tn)={ns28}
+* input bootstraps seeded it landed 272 mV from the transient's. Both trim DACs take the
+* macro's reference loop levels, and the top plates their
+* transient levels tp_dc and tn_dc.
+.param ns_vbn=0 ns_vbp=0 ns_vbcn=0 ns_vbcp=0 ns_vtp=0 ns_vbt=0 ns_su=0 ns_sup=0 ns_rs=0 ns_x1a=0 ns_x1b=0 ns_tail=0 ns_r=0 ns_pa=0 ns_pb=0 ns_trp=0 ns_trn=0 ns_vbcm=0 ns_cmc=0 ns_gr=0 ns_at=0 ns_da=0 ns_rt=0
+.nodeset v(vbn)={ns_vbn} v(vbp)={ns_vbp} v(vbcn)={ns_vbcn} v(vbcp)={ns_vbcp}
++ v(vtp)={ns_vtp} v(vbt)={ns_vbt} v(xb_bias.su)={ns_su} v(xb_bias.sup)={ns_sup}
++ v(xb_bias.rs)={ns_rs} v(xb_ota.x1a)={ns_x1a} v(xb_ota.x1b)={ns_x1b} v(xb_ota.tail)={ns_tail}
++ v(xb_ota.r)={ns_r} v(xb_ota.pa)={ns_pa} v(xb_ota.pb)={ns_pb} v(trp)={ns_trp}
++ v(trn)={ns_trn} v(vbcm)={ns_vbcm} v(cmc)={ns_cmc} v(xb_trim.gr)={ns_gr}
++ v(xr_trim.gr)={ns_gr} v(xb_trim.at)={ns_at} v(xr_trim.at)={ns_at} v(xb_trim.da)={ns_da}
++ v(xr_trim.da)={ns_da} v(rtb)={ns_rt} v(rtr)={ns_rt} v(tp)={hon*tp_dc}
++ v(tn)={hon*tn_dc}
 LTP tp tpdc 1G
 LTN tn tndc 1G
 LCMC cmc cmcdc 1G
