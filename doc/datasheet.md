@@ -143,20 +143,20 @@ The code is searched at 27 C and 1.8 V. Run C held the chosen codes within 0.53 
 
 ## Model
 
-model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins, PD and RDY among them: RDY rises a set number of P1 rising edges (four) after the supply is up with PD low, and while the model is parked it holds its outputs at VCM. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors by the model bench at each corner (`signoff sim signoff/hawtrak.toml model --corner C` on 2026-12-23, the same figures as run A's model bench).
+model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins, PD and RDY among them: RDY rises a set number of P1 rising edges (four) after the supply is up with PD low, and while the model is parked it holds its outputs at VCM. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors and written by the model bench of run C (2026-12-24) at that corner; the table gives those files.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Offset at the DAC midpoint (offset_mid_v) | 0.186 mV | 0.138 mV | 0.131 mV | 0.266 mV |
-| Trim step (trim_step_v) | -1.109 mV | -1.121 mV | -1.143 mV | -1.107 mV |
-| Gain error (gain - 1) | -0.0050 % | -0.0014 % | +0.0011 % | -0.0107 % |
-| Delay from P2 (delay_s) | 0.95 ns | 2.33 ns | 2.83 ns | 0.67 ns |
-| Slew rate (slew_v_per_s) | 122 V/us | 105 V/us | 87 V/us | 160 V/us |
-| Settling time constant (tau_s) | 0.85 ns | 1.23 ns | 1.23 ns | 0.59 ns |
-| OTA hold noise, rms (ota_noise_v) | 134 uV | 151 uV | 127 uV | 125 uV |
+| Offset at the DAC midpoint (offset_mid_v) | 0.164 mV | 0.109 mV | 0.105 mV | 0.243 mV |
+| Trim step (trim_step_v) | -1.106 mV | -1.119 mV | -1.141 mV | -1.104 mV |
+| Gain error (gain - 1) | -0.0311 % | -0.0826 % | -0.0371 % | -0.0349 % |
+| Delay from P2 (delay_s) | 1.97 ns | 4.41 ns | 4.97 ns | 1.28 ns |
+| Slew rate (slew_v_per_s) | 104 V/us | 100 V/us | 86 V/us | 132 V/us |
+| Settling time constant (tau_s) | 0.69 ns | 1.07 ns | 1.09 ns | 0.42 ns |
+| OTA hold noise, rms (ota_noise_v) | 135 uV | 152 uV | 127 uV | 125 uV |
 | Sampled kT/C, rms (ktc_noise_v) | 71 uV | 72 uV | 63 uV | 74 uV |
 
-The parameters are those of the nominal part, without mismatch. On 4096-sample records with its noise on, the model gives an SNDR of 66.5 to 68.0 dB over the corners. It carries no distortion, so use the transistor figures above for SFDR. doc/model_records.md gives the long records made with it, and what the model leaves out.
+The parameters are those of the nominal part, without mismatch. On 4096-sample records with its noise on, made with the earlier files of 2026-12-23 and not rerun with these, the model gives an SNDR of 66.5 to 68.0 dB over the corners. It carries no distortion, so use the transistor figures above for SFDR. doc/model_records.md gives the long records made with it, and what the model leaves out.
 
 ## Layout
 
