@@ -143,7 +143,7 @@ The code is searched at 27 C and 1.8 V. Run C held the chosen codes within 0.53 
 
 ## Model
 
-model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins, PD and RDY among them: RDY rises a set number of P1 rising edges (four) after the supply is up with PD low, and while the model is parked it holds its outputs at VCM. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors and written by the model bench of run C (2026-12-24) at that corner; the table gives those files.
+model/hawtrak.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are the macro's, with real-valued analog pins, PD and RDY among them: RDY rises a set number of P1 rising edges (four) after the supply is up with PD low, and while the model is parked it holds its outputs at VCM. It models the offset with the trim DAC's transfer, the finite loop gain, the delay, slewing and single-pole settling of each hold, and seeded kT/C and OTA noise that you can turn off. It reads its parameters from a file. model/params/ holds one for each corner, fitted to the transistors, with both drawn blocks extracted, and written by the model bench of run C (2026-12-24) at that corner; the table gives those files.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
