@@ -30,7 +30,7 @@ RIN inns inn 500
 
 .csparam t0={t0}
 .csparam per={per}
-.tran 100p {t0+9*per}
+.tran 1n {t0+9*per}
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm)

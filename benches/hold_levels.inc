@@ -9,7 +9,7 @@ reset
 save v(outp) v(outn) v(xdut.topp) v(xdut.topn) v(xdut.cmc) v(xdut.xswitches.gfp) v(xdut.vbcm) v(vcm)
 * the macro nodes that seed the hold-phase operating point
 save v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vtp) v(xdut.vbt) v(xdut.xbias.su) v(xdut.xbias.sup) v(xdut.xbias.rs) v(xdut.xota.x1a) v(xdut.xota.x1b) v(xdut.xota.tail) v(xdut.xota.r) v(xdut.xota.pa) v(xdut.xota.pb) v(xdut.trp) v(xdut.trn) v(xdut.xtrimdac.gr) v(xdut.xtrimdac.at) v(xdut.xtrimdac.da) v(xdut.rt)
-tran 20p $&twarm
+tran 1n $&twarm
 let ts = twarm - 1.0n
 meas tran vcm_level find v(vcm) at=$&ts
 meas tran tp_level find v(xdut.topp) at=$&ts

@@ -24,7 +24,7 @@ set num_threads=1
 
 echo "start: supply ramp from 0, every node uncharged"
 save v(outp) v(outn) v(vcm) v(vdd) v(rdy) v(xdut.vbn) v(xdut.vtp)
-tran 100p 6.2u
+tran 1n 6.2u
 
 * held offset: the last sample more than 0.1 mV from the final one
 let outd = v(outp) - v(outn)

@@ -45,7 +45,7 @@ RIN inns inn 500
 
 .csparam t0={t0}
 .csparam per={per}
-.tran 100p {t0+25*per} {t0}
+.tran 1n {t0+25*per} {t0}
 .control
 set num_threads=1
 save v(outp) v(outn)

@@ -27,7 +27,7 @@ RIN inns inn 500
 
 .csparam per={per}
 .csparam nsamples={nwarm+nrec}
-.tran 100p {(nwarm+nrec)*per}
+.tran 1n {(nwarm+nrec)*per}
 .control
 set num_threads=1
 op

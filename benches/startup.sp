@@ -36,7 +36,7 @@ echo "start: supply ramp from 0, for the working bias current"
 * parked until about 1.35 us at tt (1.85 us at ss_cold), and its OTA start kicks
 * the core by about 1%.
 save v(xdut.xbias.rs)
-tran 100p 3u
+tran 1n 3u
 meas tran vrs_mean avg v(xdut.xbias.rs) from=2.5u to=3u
 set vrs_work = "$&vrs_mean"
 echo "working bias: $vrs_work V across the core resistor"
@@ -57,7 +57,7 @@ foreach rail 0 1
   end
   reset
   save v(outp) v(outn) v(vcm) v(xdut.xbias.rs)
-  tran 100p 2u
+  tran 1n 2u
 
   * bias: the last time the core current lies outside 2% of its working value
   let vrs = v(xdut.xbias.rs)

@@ -81,7 +81,7 @@ set filetype=binary
 save all
 
 echo "run 1: clocks from t = 0, overloads from 1.8 us, PD raised and lowered while clocked"
-tran 40p $&trun
+tran 200p $&trun
 write stress_running.raw
 destroy all
 
@@ -92,7 +92,7 @@ alterparam tovl=1
 alterparam pd_rise=1
 alterparam pd_fall=2
 reset
-tran 50p $&tend
+tran 200p $&tend
 write stress_late_track.raw
 destroy all
 
@@ -100,7 +100,7 @@ echo "run 3: clocks stopped in hold through the ramp, started late"
 alterparam tracking=0
 alterparam holding=1
 reset
-tran 50p $&tend
+tran 200p $&tend
 write stress_late_hold.raw
 .endc
 .end

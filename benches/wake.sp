@@ -30,7 +30,7 @@ set num_threads=1
 
 echo "start: supply ramp with PD high, clocks from 200 ns, PD low at 1.5 us"
 save v(outp) v(outn) v(vcm) v(vdd) v(rdy) v(pd) i(vdd) v(xdut.vbn) v(xdut.vtp)
-tran 100p $&tstop
+tran 1n $&tstop
 
 * supply current over the last 0.5 us of power-down
 let from = tpdf - 0.5u

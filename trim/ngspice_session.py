@@ -9,7 +9,7 @@ import trim_procedure
 from trim_procedure import TrimError
 
 LIBRARY_PATH = "/usr/local/lib/libngspice.so"
-TIME_STEP = "0.1n"
+TIME_STEP = "1n"
 SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 
 # Extra deck lines placed after the fixture, for example a common-mode

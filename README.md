@@ -84,7 +84,7 @@ This revision adds the power-down sequence, the bootstrap turn-off at any input 
 
 The stress bench runs the ramp with the clocks from t = 0, stopped in track and stopped in hold, full-scale levels, each input at each rail singly and together, and PD raised and lowered while clocked, and its log names the worst device of each state; signoff/pending names the devices left over the supply. The planted power-down fault (bias core's power-down tied off) gave 188.8 uA in power-down at tt against the 1 uA row in a `signoff sim` on a copy, and run C caught it with the other three faults. make crossings was not run on this revision, so doc/crossings.md still shows the design before it.
 
-Time of one run of each bench at tt in run C, one ngspice thread a run with up to eight runs at once on eight cores (the first half hour shared the machine with a second job), both drawn blocks extracted: stress 978 s (three runs, 40 and 50 ps steps), sfdr 786 s, function 676 s, wake 515 s, recovery 481 s, powerup 453 s, startup 429 s, model 246 s, trim about 210 s a mismatch sample, stability 167 s, bootstrap 144 s, noise 101 s, power 60 s, flow 60 s, settling at 20 and 40 MS/s 61 s together.
+Time of one run of each bench in `signoff sim` on 2026-12-24 with the steps above, one ngspice thread a run with seven to nine runs sharing eight cores of a 2.0 GHz machine, both drawn blocks extracted, at tt unless named: stress about 1,020 s (its deck run directly), sfdr 1,001 s, recovery 807 s, powerup 769 s, wake 650 s, function 618 s at ss_cold, startup 497 s, model 472 s, trim 156 to 330 s a mismatch sample, stability 81 s, noise 63 s. On that machine, run C's steps took two to three times as long, and a whole `bash .ci/run` on fc05bbc did not finish within two hours. `make signoff` runs signoff/sampler.toml on two cores beside signoff/hawtrak.toml, and gives the sfdr and stress benches an hour a run.
 
 ### Previous revision
 
@@ -188,6 +188,6 @@ Magic's sky130 extraction gives no well diodes, so neither extracted block carri
 
 ## Notes
 
-- Time step. The long transient benches (function, sfdr, power, powerup, startup, wake, recovery, settling, offset_drift) take at most 100 ps a step; the bootstrap bench keeps 10 ps for its turn-off timing and the stress bench 40 and 50 ps for its peaks. A profile on 2026-12-23 (the function deck with 20 warm periods, `signoff sim` at tt, both drawn blocks extracted, one ngspice thread) took 325 s at 20 ps (83,974 points), 148 s at 50 ps and 89 s at 100 ps (20,688 points); the nine held levels agreed within 1 uV and the output common mode within 0.09 mV of the 20 ps run once the macro ran. About two thirds of the time is device evaluation (matrix load 214 of 325 s), and the sequencer's 180 transistors are a third of the macro's 514 extracted ones. An earlier note that 40 ps ran slower than 20 ps came from two fresh-clone runs sharing the machine with other runs, and the profile does not bear it out.
+- Time step. The benches that run many periods (function, sfdr, powerup, startup, wake, recovery), the trim and model trials and the hold-phase levels of the stability and noise benches take at most 1 ns a step, where the error control sets the step over most of a period. The power, settling and offset_drift benches keep 100 ps, the model's step response 20 ps for its delay and slew, the bootstrap bench 10 ps for its turn-off timing, and the stress bench 200 ps. A profile on 2026-12-24 (the function deck at tt from a fresh-clone run's folder with 20 warm periods instead of 100, both drawn blocks extracted, ngspice alone) took 176 s at 100 ps (20,623 points), 121 s at 200 ps, 92 s at 500 ps and 83 s at 1 ns (6,941 points), and the nine held levels agreed within 1 uV. Against the same design at 100 ps (the fresh-clone run on fc05bbc), `signoff sim` with 1 ns gave the same printed figures for powerup and startup at tt, 0.0539 against 0.0549 mV of recovery error and 0.0371 against 0.0374 uA in power-down at tt, a held error of 0.1989 against 0.2005 mV and an output common mode of 20.83 against 20.72 mV at ss_cold, and every stability figure within 0.08 mV or 0.01 deg and the same SNR at tt. A trim sample at tt (sample 1) chose the same code with a trimmed offset of 0.1597 against 0.1601 mV, and the model bench at tt gave the parameters of model/params/tt.params to four digits but the gain, whose error moved from -0.0311% to -0.0309%. The stress deck at tt from that run's folder gave the four row figures within 0.13 mV at 200 ps of its 40 and 50 ps steps, and the worst oxide stress of the ramp, parked, power-down and mode-change states 3 to 7 mV lower, with the same devices. An earlier profile (2026-12-23) gave the same held levels within 1 uV at 20 ps as at 100 ps. About two thirds of the time is device evaluation, and the sequencer's 180 transistors are a third of the macro's 514 extracted ones.
 - The design's failures and their fixes are kept in doc/failures.md, and the design review's findings in doc/design_review.rst.
 - Five planted faults, each a patch in tests/faults/ that sign-off applies to a copy, must be caught: the bias start-up injector left open (startup row), the bias core's power-down tied off so that the core runs in power-down (power_down_current row), the Miller capacitors wired past their nulling resistors (phase_margin row) and the trim register reset to code 0 (logic_bench row) in signoff/hawtrak.toml, and a Cs unit of the P half drawn on the N side's nets in signoff/sampler.toml (lvs).
