@@ -192,4 +192,4 @@ In the same run the stability bench and the model bench's noise deck stopped at 
 The fresh-clone run on 45634c5 gave 67.7 dB of SFDR at ss_hot (80.4 dB on the design before the power-down sequence), with the worst spur in bin 62, next to the tone. A sine fitted to the later samples left residuals that alternate in sign and shrink by about 0.87 a sample, from 2.8 mV in the first recorded sample to about 20 uV after 40: the gain settles over about 7 periods from the operating point, with VTP's 9 pF and the common-mode loop, and the 4-period warm-up let that transient into the record. Fix: 36 periods of warm-up before the 128 recorded samples.
 
 ## Sign-off run over the two-hour CI limit
-The fresh-clone `bash .ci/run` on fc05bbc took 217 minutes on an eight-core 2.0 GHz machine and stopped at signoff's 30-minute limit in 16 runs (stress and sfdr at every corner, function at two, startup and powerup at ff_cold), where run C had taken 77 minutes. The power bench alone took 134 s there against 60 s in run C, so the machine, not the design, had changed, and the project had no margin for it: the long benches stepped at 100 ps (stress at 40 and 50 ps, the hold-phase levels at 20 ps), and signoff/sampler.toml ran after signoff/hawtrak.toml. Fix: 1 ns steps in the benches that run many periods and in the trim, model and hold-phase transients, 200 ps in the stress bench, after the comparisons in the README's notes, and the two configurations side by side. The sfdr and stress benches are given an hour a run.
+The fresh-clone `bash .ci/run` on fc05bbc took 217 minutes on an eight-core 2.0 GHz machine and stopped at signoff's 30-minute limit in 16 runs (stress and sfdr at every corner, function at two, startup and powerup at ff_cold), where run C had taken 77 minutes. The power bench alone took 134 s there against 60 s in run C, so the machine, not the design, had changed, and the project had no margin for it: the long benches stepped at 100 ps (stress at 40 and 50 ps, the hold-phase levels at 20 ps), and signoff/sampler.toml ran after signoff/hawtrak.toml. Fix: 1 ns steps in the benches that run many periods and in the trim, model and hold-phase transients, 200 ps in the stress bench, after the comparisons in the README's notes, and the two configurations side by side. The sfdr and stress benches are given an hour a run. The next fresh-clone run (bb5fefa) took 118 minutes on the same machine, and three of the four sampling runs of signoff/sampler.toml, still at 20 ps steps and now sharing the cores with the macro's runs, passed the 30-minute limit, so the sampling bench has an hour a run as well. signoff/sampler.toml then passed alone on a fresh clone of f55b5b3 (`signoff run signoff/sampler.toml -j 4`, sampling 88.2 to 100.8 dB, 989 s). A trial of the sampling bench at 100 ps gave 99.7 dB at ss_hot against 100.8 dB at 20 ps, and no other corner was compared, so its step was kept.
