@@ -84,7 +84,7 @@ This revision adds the power-down sequence, the bootstrap turn-off at any input 
 
 The stress bench runs the ramp with the clocks from t = 0, stopped in track and stopped in hold, full-scale levels, each input at each rail singly and together, and PD raised and lowered while clocked, and its log names the worst device of each state; signoff/pending names the devices left over the supply. The planted power-down fault (bias core's power-down tied off) gave 188.8 uA in power-down at tt against the 1 uA row in a `signoff sim` on a copy, and run C caught it with the other three faults. make crossings was not run on this revision, so doc/crossings.md still shows the design before it.
 
-Run D is `bash .ci/run` on a fresh clone of commit bb5fefa (2026-12-24), the design of run C with the benches at the steps given under Notes. signoff/hawtrak.toml ended SIGNOFF OPEN with the same five rows listed and every other row met, and the four planted faults caught. Its figures agree with the table above except these: SFDR 87.5 to 94.2 dB (86.9 to 98.3 dB in run C), output common mode 20.8 mV at ss_cold, and recovery 0.334 mV at ff_cold and 0.249 mV at ss_hot (0.261 mV in run C, which is taken as the step's error and not as a met corner). Its signoff/sampler.toml gave no value in three of the four sampling runs, which ran past signoff's 30-minute limit beside the macro's runs, and the sampling bench has had an hour a run since. With that, signoff/sampler.toml alone on a fresh clone of f55b5b3 ended SIGNOFF PASS (sampling 88.2 to 100.8 dB). The whole run took 118 minutes on an eight-core 2.0 GHz machine, on which the power bench alone took twice its time in run C.
+Run D is `bash .ci/run` on a fresh clone of commit bb5fefa (2026-12-24), the design of run C with the benches at the steps given under Notes, both drawn blocks extracted in every row and every other block on its schematic. signoff/hawtrak.toml ended SIGNOFF OPEN with the same five rows listed and every other row met, and the four planted faults caught. Its figures agree with the table above except these: SFDR 87.5 to 94.2 dB (86.9 to 98.3 dB in run C), output common mode 20.8 mV at ss_cold, and recovery 0.334 mV at ff_cold and 0.249 mV at ss_hot (0.261 mV in run C, which is taken as the step's error and not as a met corner). Its signoff/sampler.toml gave no value in three of the four sampling runs, which ran past signoff's 30-minute limit beside the macro's runs, and the sampling bench has had an hour a run since. With that, signoff/sampler.toml alone on a fresh clone of f55b5b3 ended SIGNOFF PASS (sampling 88.2 to 100.8 dB). The whole run took 118 minutes on an eight-core 2.0 GHz machine, on which the power bench alone took twice its time in run C.
 
 Time of one run of each bench in `signoff sim` on 2026-12-24 with the steps above, one ngspice thread a run with seven to nine runs sharing eight cores of a 2.0 GHz machine, both drawn blocks extracted, at tt unless named: stress about 1,020 s (its deck run directly), sfdr 1,001 s, recovery 807 s, powerup 769 s, wake 650 s, function 618 s at ss_cold, startup 497 s, model 472 s, trim 156 to 330 s a mismatch sample, stability 81 s, noise 63 s. On that machine, run C's steps took two to three times as long, and a whole `bash .ci/run` on fc05bbc did not finish within two hours. `make signoff` runs signoff/sampler.toml on two cores beside signoff/hawtrak.toml, and gives the sfdr, stress and sampling benches an hour a run.
 
